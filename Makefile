@@ -1,0 +1,19 @@
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+SIM := signoff sim signoff/gasket_octet.toml
+
+.PHONY: all typical test pytest signoff hrr-quarter-cb hrr-wide-switch
+
+all: typical
+
+# whole circuit at the typical corner, 600 mhz
+typical:
+	$(SIM) hrr --corner tt --samples 0
+	$(SIM) lo --corner tt --samples 0 --at flo=600e6
+
+test: pytest signoff
+
+pytest:
+	python3 -m pytest -q tests
+
+signoff:
+	@for config in $(CONFIGS); do signoff run $$config || exit 1; done

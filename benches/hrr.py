@@ -1,0 +1,99 @@
+"""HRR3 and HRR5 of the whole circuit at signoff's corner, one run for each tone."""
+
+import argparse
+import os
+import re
+import resource
+import subprocess
+import sys
+
+import common
+from band import choose_band
+
+FLO = 600e6
+OFFSET = 10e6
+HARMONICS = (1, 3, 5)
+T_LO = 2e-9
+ANALYSIS = "tran 5p 250n 0 5p"
+FIGURES = ("hrr3_db", "hrr5_db", "hrr_min_db")
+
+VECTORS = {"bb": "v(bb_p)-v(bb_n)"}
+VECTORS.update({f"lo{k}": f"v(xdut.lo{k})" for k in range(8)})
+VECTORS["lo_src"] = "v(lo_sp)-v(lo_sn)"
+SAVES = ".save v(bb_p) v(bb_n) v(lo_sp) v(lo_sn) " + " ".join(f"v(xdut.lo{k})" for k in range(8)) + "\n"
+
+
+def arguments():
+    # signoff sim --at cb_scale=0.25 arrives as SIGNOFF_CB_SCALE, so the recorded
+    # runs need no configuration of their own
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--cb-scale", type=float, default=float(os.environ.get("SIGNOFF_CB_SCALE", 1)),
+                        help="baseband capacitor against its design value")
+    parser.add_argument("--unit-scale", type=float, default=float(os.environ.get("SIGNOFF_UNIT_SCALE", 1)),
+                        help="switch unit width against its design value")
+    return parser.parse_args()
+
+
+def scaled_netlist(env, cb_scale, unit_scale):
+    """The cells' netlist, with the mixer's defaults changed when a scale is asked for."""
+    text = open(env["netlist"]).read()
+    header = re.search(r"^\.subckt\s+mixer\s.*$", text, re.I | re.M)
+    if header is None:
+        sys.exit(f"{env['netlist']} holds no mixer subcircuit")
+    if cb_scale == 1 and unit_scale == 1:
+        return env["netlist"]
+
+    line = header.group(0)
+    for name, value in (("cb_scale", cb_scale), ("unit_scale", unit_scale)):
+        line, count = re.subn(rf"\b{name}\s*=\s*\S+", f"{name}={value:g}", line)
+        if count != 1:
+            sys.exit(f"the mixer subcircuit has no default for {name}")
+    path = env["dir"] / "cells_scaled.spice"
+    path.write_text(text[:header.start()] + line + text[header.end():])
+    return str(path)
+
+
+def main():
+    options = arguments()
+    env = common.corner()
+    env["netlist"] = scaled_netlist(env, options.cb_scale, options.unit_scale)
+    band = choose_band(FLO)
+    if band not in range(4):
+        sys.exit(f"choose_band gave {band!r}, not a band from 0 to 3")
+
+    decks = []
+    for harmonic in HARMONICS:
+        tone = harmonic * FLO + OFFSET
+        body = common.whole_circuit(FLO, band, env["vdd"], T_LO, rf=(tone, 0.0)) + SAVES
+        waveform = f"tone{harmonic}.txt"
+        decks.append((f"hrr_tone{harmonic}", common.deck(
+            f"hrr, tone at {tone / 1e6:g} MHz, band {band}",
+            body, ANALYSIS, VECTORS, waveform, env)))
+
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    common.run_all(decks, env["dir"])
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+
+    files = [str(env["dir"] / f"tone{harmonic}.txt") for harmonic in HARMONICS]
+    result = subprocess.run(
+        [sys.executable, "-m", "measure", "hrr", "--flo", f"{FLO:g}", "--offset", f"{OFFSET:g}", *files],
+        cwd=common.ROOT, capture_output=True, text=True)
+    sys.stderr.write(result.stderr)
+    if result.returncode != 0:
+        sys.exit(f"measure hrr failed with exit code {result.returncode}")
+    printed = re.findall(r"^(\w+) = \S+$", result.stdout, re.M)
+    missing = [name for name in FIGURES if name not in printed]
+    if missing:
+        sys.exit(f"measure hrr printed no {' '.join(missing)}")
+
+    sys.stdout.write(result.stdout)
+    print(f"band = {band}")
+    if options.cb_scale != 1 or options.unit_scale != 1:
+        print(f"cb_scale = {options.cb_scale:g}")
+        print(f"unit_scale = {options.unit_scale:g}")
+    print(f"hrr_cpu_s = {cpu:.1f}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,73 @@
+gasket-octet lo bench
+.include $ROOT/spice/gasket_octet.spice
+.param flo=862e6
+.include $ROOT/benches/band.inc
+.param tstop={2n + 104/flo}
+
+* supply through 1 ohm, balanced lo from 25 ohm a leg, rf at rest
+vsup vdd_source 0 {vdd}
+rsup vdd_source vdd 1
+vlop lo_sp 0 sin(0 0.316 {flo} 2n)
+vlon lo_sn 0 sin(0 -0.316 {flo} 2n)
+rlop lo_sp lo_p 25
+rlon lo_sn lo_n 25
+vrf rf_s 0 0
+rrf rf_s rf 50
+
+* band pins from the table, monitor idle
+vband0 band0 0 pwl(0 0 100p {vdd*(band - 2*floor(band/2))})
+vband1 band1 0 pwl(0 0 100p {vdd*floor(band/2)})
+vbandinfo bandinfo 0 {band}
+vsel0 sel0 0 0
+vsel1 sel1 0 0
+vsel2 sel2 0 0
+vsel3 sel3 0 0
+vsel4 sel4 0 0
+vsel5 sel5 0 0
+vsel6 sel6 0 0
+vsel7 sel7 0 0
+
+* adc, pad and meter loads
+cbbp bb_p 0 1p
+rbbp bb_p 0 10k
+cbbn bb_n 0 1p
+rbbn bb_n 0 10k
+cmon mon_out 0 2p
+rmon mon_out 0 1meg
+
+xdut lo_p lo_n band0 band1 rf bb_p bb_n sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 mon_out vdd 0 gasket_octet
+
+.options method=gear reltol=1e-4 num_threads=1
+.tran 5p {tstop} 0 5p
+.save v(lo_sp) v(lo_sn) i(vsup) v(bandinfo)
++ v(xdut.lo0) v(xdut.lo1) v(xdut.lo2) v(xdut.lo3) v(xdut.lo4) v(xdut.lo5) v(xdut.lo6) v(xdut.lo7)
++ v(xdut.xlobuf.q0) v(xdut.xlobuf.q1) v(xdut.xlobuf.q2) v(xdut.xlobuf.q3)
++ v(xdut.xlobuf.q4) v(xdut.xlobuf.q5) v(xdut.xlobuf.q6) v(xdut.xlobuf.q7)
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=9
+run
+let lo0 = v(xdut.lo0)
+let lo1 = v(xdut.lo1)
+let lo2 = v(xdut.lo2)
+let lo3 = v(xdut.lo3)
+let lo4 = v(xdut.lo4)
+let lo5 = v(xdut.lo5)
+let lo6 = v(xdut.lo6)
+let lo7 = v(xdut.lo7)
+let q0 = v(xdut.xlobuf.q0)
+let q1 = v(xdut.xlobuf.q1)
+let q2 = v(xdut.xlobuf.q2)
+let q3 = v(xdut.xlobuf.q3)
+let q4 = v(xdut.xlobuf.q4)
+let q5 = v(xdut.xlobuf.q5)
+let q6 = v(xdut.xlobuf.q6)
+let q7 = v(xdut.xlobuf.q7)
+let lo_src = v(lo_sp) - v(lo_sn)
+let isup = -i(vsup)
+wrdata lo.txt lo0 lo1 lo2 lo3 lo4 lo5 lo6 lo7 q0 q1 q2 q3 q4 q5 q6 q7 lo_src isup
+let bandnow = v(bandinfo)[0]
+echo "band = $&bandnow"
+.endc
+.end

@@ -1,0 +1,37 @@
+# gasket-octet datasheet
+
+gasket-octet generates eight LO phases, 45 degrees apart, directly from a master LO at the RF frequency (470 to 862 MHz), and drives an I-path harmonic-rejection mixer with them. A four-stage differential ring is injection-locked by the master LO through two input buffers. Its stages are current-starved from a switched-capacitor bias clocked by the LO itself, so that the ring's free-running frequency follows the LO. A 32-inverter phase corrector, LO buffers with weak latches and a mixer of three switching cells weighted 5:7:5 follow. A test monitor gives a production tester the phase spacings on one analog pin. The figures below are from the schematic at the typical corner unless a row says otherwise. The README names the run that made them.
+
+## Pins
+
+| Pin | Direction | Function |
+|---|---|---|
+| vdd, vss | supply | 1.08 to 1.32 V |
+| lo_p, lo_n | input | master LO, 470 to 862 MHz, 0 dBm differential from 50 ohm, AC-coupled on chip |
+| band0, band1 | input | static band pins, CMOS levels |
+| rf | input | RF from 50 ohm, AC-coupled on chip |
+| bb_p, bb_n | output | I baseband across the on-chip RC load |
+| sel0 to sel7 | input | monitor pair select, one-hot, all low is idle |
+| mon_out | output | analog test pin, mean XOR voltage of the selected pair |
+
+## Band pins
+
+The band trims the switched capacitance of the ring's bias by 1.0, 1.3, 1.6 and 1.9 times. Because the bias tracks the LO, the band depends on the LO frequency alone and not on corner or temperature. The benches choose it from this table and print it with every figure.
+
+| LO frequency | band1 | band0 | band |
+|---|---|---|---|
+| below 505 MHz | 0 | 0 | 0 |
+| 505 to 565 MHz | 0 | 1 | 1 |
+| 565 to 690 MHz | 1 | 0 | 2 |
+| 690 MHz and above | 1 | 1 | 3 |
+
+The table was set from runs at the typical corner. The ring does not yet reach 862 MHz (see the design failures), so the top band is still open.
+
+## Tester procedure
+
+1. Apply the LO at the test frequency and set the band pins from the table. Keep every sel pin low for at least 70 LO cycles while the LO generator locks.
+2. Raise sel_k for pair k, with the others low. Hold it for at least 100 LO cycles, for the averager to settle, plus the meter's own reading time. Read V_k on mon_out.
+3. Repeat step 2 for k = 0 to 7. A sequencer that steps on a tester clock must hold each step that long. Its 100 MHz timing limit alone is far too short for the averager.
+4. Compute spacing_k = 360 V_k / (V_0 + ... + V_7) degrees. The readout row holds these spacings within 0.5 degree of the true pulse-centre spacings at 862 MHz.
+
+The meter's 1 MOhm load and a common pulse offset cancel in the normalisation.
