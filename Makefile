@@ -17,3 +17,10 @@ pytest:
 
 signoff:
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
+
+# recorded outside ci, results committed whether they pass or fail
+hrr-quarter-cb:
+	$(SIM) hrr --corner tt --samples 0 --at cb_scale=0.25 --out build/recorded/quarter_cb | tee doc/runs/hrr_quarter_cb.txt
+
+hrr-wide-switch:
+	$(SIM) hrr --corner ss_cold --samples 0 --at unit_scale=4 --out build/recorded/wide_switch | tee doc/runs/hrr_wide_switch.txt

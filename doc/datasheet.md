@@ -14,6 +14,10 @@ gasket-octet generates eight LO phases, 45 degrees apart, directly from a master
 | sel0 to sel7 | input | monitor pair select, one-hot, all low is idle |
 | mon_out | output | analog test pin, mean XOR voltage of the selected pair |
 
+## Area
+
+The block is not drawn yet. Its cap_cmim plates alone cover 0.031 mm², summed from the schematics with both input buffers counted. Of that, the mixer's baseband capacitors take 0.018 mm² and its RF coupling 0.007 mm². The drawn area will be larger by the devices and routing.
+
 ## Band pins
 
 The band trims the switched capacitance of the ring's bias by 1.0, 1.3, 1.6 and 1.9 times. Because the bias tracks the LO, the band depends on the LO frequency alone and not on corner or temperature. The benches choose it from this table and print it with every figure.

@@ -11,3 +11,6 @@ Band 1 of the plain ring ran at 1.02 GHz at ss_cold and 2.25 GHz at ff_hot, and 
 
 ## Tracking ring delay-limited at 862 MHz
 The first starved ring (stage current twice a 65 fF switched-capacitor reference, 20 fF cap_cmim a node) kept its stage delay near 190 ps however much current the band trim gave it, so it could not reach 45 degrees a stage at 862 MHz. Twice-wider stages no longer starved at all (the delay stayed near 110 ps from 470 to 862 MHz). Fix at the typical corner from 470 to 690 MHz: the first ring with band trims of 1.3 and 1.6 times. Open at 862 MHz.
+
+## Ring stayed in its common-mode state after the supply ramp
+With the LO at rest, the ring came up from the supply ramp with r_k equal to r_(k+4) and stayed there for the whole 110 ns. A deck started symmetrically has no differential component to grow, so the start-up bench now adds the 25 ohm legs' thermal noise as seeded gaussian steps. Even then the differential mode grew with a time constant of about 40 ns, because the always-on current that biases the ring at rest was only a few microamperes. Fix: the always-on device five times wider (1.5 um at 6 um), which gives 41 ns from the ramp at tt.
