@@ -39,14 +39,17 @@ Findings of the plan
      - Shared RF node mixes baseband voltage at 2 f_LO back onto the channel.
      - blocks hrr3
      - R_on C_b of at least 2.5 ns on each side.
-     - hrr at tt; recorded run at C_b/4 (make hrr-quarter-cb).
+     - hrr at tt: 38.3 dB. The recorded run at C_b/4 (make hrr-quarter-cb)
+       gave HRR3 40.7 dB at tt, so the mechanism did not show at R_on of
+       214 ohm, where the LO chain's phase pattern sets HRR. The rule stands.
    * - F4
      - Conductance dips at LO edges remix 3 LO and 5 LO through the 50 ohm
        source.
      - blocks hrr3 at ss_cold
      - 50 ohm G_on at most 0.3, gate edges 40 ps or faster at ss_cold.
-     - hrr at ss_cold; recorded run with four times the switch unit
-       (make hrr-wide-switch).
+     - hrr at ss_cold. The recorded run with four times the switch unit
+       (make hrr-wide-switch) gave no figure, because the LO chain does not
+       run at ss_cold and 600 MHz. Open with the corners.
    * - F5
      - A model summing weighted conductances reads 55.5 dB where the circuit
        reads far less.

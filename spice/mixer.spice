@@ -24,6 +24,7 @@ xa_n4 bb_n lo4 rf_in vss sg13_lv_nmos w={unit_w} l={unit_l}  $ unit, weight by c
 xa_n5 bb_n lo4 rf_in vss sg13_lv_nmos w={unit_w} l={unit_l}  $ unit, weight by count
 
 * cell b, weight 7
+* 7/5 stands for the square root of 2, which holds hrr3 to about 55 db
 xb_p1 bb_p lo1 rf_in vss sg13_lv_nmos w={unit_w} l={unit_l}  $ unit, weight by count
 xb_p2 bb_p lo1 rf_in vss sg13_lv_nmos w={unit_w} l={unit_l}  $ unit, weight by count
 xb_p3 bb_p lo1 rf_in vss sg13_lv_nmos w={unit_w} l={unit_l}  $ unit, weight by count

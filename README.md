@@ -15,7 +15,23 @@ Phase k is k·45°. The ring's stages are current-starved from a switched-capaci
 
 ## Results
 
-RESULTS_TABLE
+The figures below come from `signoff sim` runs of the benches on the schematic, with the netlists committed here, at the typical corner (tt, 1.2 V, 27 C) and no mismatch. The full `signoff run` in CI judges every row at tt, ss_cold and ff_hot, and prints its own table. Rows that are not met are listed in signoff/pending.
+
+| Row | Limit | Figure (schematic, tt) | Run |
+|---|---|---|---|
+| hrr_typical, HRR3 and HRR5 at 600 MHz | at least 30 dB | 38.3 dB (HRR3 38.3, HRR5 39.2), band 2 | `signoff sim signoff/gasket_octet.toml hrr --corner tt` |
+| phase error, 470 MHz | at most 1.0 degree | 1.53 degrees, band 0 | `signoff sim signoff/gasket_octet.toml lo --corner tt --at flo=470e6,600e6` |
+| phase error, 600 MHz | no row | 2.25 degrees, band 2 | same run |
+| phase error, 862 MHz | at most 1.0 degree | no lock, no figure | `signoff sim signoff/gasket_octet.toml lo --corner tt` |
+| duty cycle, 470 and 600 MHz | 48.5 to 51.5% | 48.92 to 50.01% | lo run at 470 and 600 MHz |
+| settling, 470 and 600 MHz | at most 60 cycles | 6 and 7 cycles | lo run at 470 and 600 MHz |
+| power | at most 10 mW at 862 MHz | no figure at 862 MHz; 5.51 mW at 470 and 6.44 mW at 600 MHz | lo run at 470 and 600 MHz |
+| input buffer phase margin | at least 60 degrees | 85.5 degrees (90.9 at ss_cold, 84.0 at ff_hot) | `signoff sim signoff/gasket_octet.toml inbuf_loop` at each corner |
+| start-up, bands 0 and 3 | at most 100 ns | 41.3 ns from the supply ramp, 6.0 ns from the latched state | `signoff sim signoff/gasket_octet.toml startup --corner tt` |
+| readout | at most 0.5 degree | no bench yet | |
+| model_hrr3 | at most 2 dB | no model yet | |
+
+The LO chain is not yet designed for the corners or for 862 MHz. doc/failures.md keeps the failures met so far, and doc/design_review.rst the review findings and the band-coverage record.
 
 ## Tools
 
