@@ -95,7 +95,8 @@ Band coverage
 
 The plain ring (no tracking bias, heads fully on, four cap_cmim bands of 0,
 20, 40 and 60 fF a node) was run with both input buffers at rest and the
-corrector as its load, 30 ns from a differential kick. Free-running
+corrector as its load, 30 ns from a differential kick. These were hand runs
+of the schematic of that variant, which is not kept as a bench. Free-running
 frequencies in GHz:
 
 .. list-table::
@@ -127,7 +128,8 @@ not oscillate from the kick at all. Four bands over 470 to 862 MHz then leave
 a detuning of tens of percent somewhere, against the 2% that the residual
 budget needs.
 
-The corrector's transfer of the ring's pattern was measured alone, through
+The corrector's transfer of the ring's pattern was measured alone, in hand
+runs of its schematic, through
 1 kOhm sources with 20 ps edges, with spacings e, e, e, -3e and e = 3 degrees
 (a 9 degree worst error in). Its transfer is strongly non-linear. When set C
 dominates, the pattern passes unchanged, and correction begins only once set

@@ -1,5 +1,10 @@
 .subckt lobuf c0 c1 c2 c3 c4 c5 c6 c7 lo0 lo1 lo2 lo3 lo4 lo5 lo6 lo7 vdd vss
 
+* first stage at twice minimum length for matching, second stage sized for
+* 40 ps edges into a 7-unit switch gate, two transmission gates and 15 ff of
+* wire, weak latch at 0.3 of the first stage's width to pull each pair
+* complementary without slowing it
+
 * i buffer 0, phases 0 and 4
 xip1_0 im0 c0 vdd vdd sg13_lv_pmos w=2u l=0.26u
 xin1_0 im0 c0 vss vss sg13_lv_nmos w=1u l=0.26u
