@@ -12,6 +12,8 @@ TOP = ROOT / "spice" / "gasket_octet.spice"
 LO_PEAK = 0.316
 RF_PEAK = 0.02
 EDGE = "100p"
+SUPPLY_RAMP = 2e-9
+STEP = "10p"
 SELECTS = [f"sel{k}" for k in range(8)]
 FAILURE = re.compile(r"^\s*error|timestep too small|simulation\(s\) aborted", re.I | re.M)
 
@@ -42,7 +44,7 @@ def whole_circuit(flo, band, vdd, t_lo, rf=None, select=None, t_select=0.0):
     select is the pair whose sel pin rises at t_select; the others stay low.
     """
     lines = [
-        "vsup vdd_source 0 {vdd}",
+        f"vsup vdd_source 0 pwl(0 0 {SUPPLY_RAMP:.6g} {{vdd}})",
         "rsup vdd_source vdd 1",
         f"vlop lo_sp 0 sin(0 {LO_PEAK} {flo:.6g} {t_lo:.6g})",
         f"vlon lo_sn 0 sin(0 {-LO_PEAK} {flo:.6g} {t_lo:.6g})",
@@ -79,6 +81,11 @@ def whole_circuit(flo, band, vdd, t_lo, rf=None, select=None, t_select=0.0):
     return "\n".join(lines) + "\n"
 
 
+def transient(stop):
+    """Transient from a supply ramp at the benches' fixed step and maxstep."""
+    return f"tran {STEP} {stop:.6g} 0 {STEP}"
+
+
 def deck(title, body, analysis, vectors, waveform, env):
     """A complete deck: corner header, cells, top level, body and one transient.
 
@@ -91,7 +98,6 @@ def deck(title, body, analysis, vectors, waveform, env):
         f".include {env['netlist']}\n"
         f".include {TOP}\n"
         f"{body}"
-        ".options method=gear reltol=1e-4 num_threads=1\n"
         ".control\n"
         "set wr_singlescale\n"
         "set wr_vecnames\n"

@@ -7,6 +7,7 @@ injection: T = (Tv*Ti - 1)/(Tv + Ti + 2).
 """
 
 import re
+import resource
 import subprocess
 import sys
 
@@ -108,6 +109,8 @@ def main():
     print(f"loop_gain_db = {20 * np.log10(magnitude.max()):.3f}")
     print(f"unity_gain_mhz = {crossing / 1e6:.3f}")
     print(f"phase_margin_deg = {180 + phase_at - phase[0]:.3f}")
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"inbuf_loop_cpu_s = {usage.ru_utime + usage.ru_stime:.1f}")
 
 
 if __name__ == "__main__":

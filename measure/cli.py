@@ -1,7 +1,8 @@
 import argparse
 import sys
 
-from .figures import hrr_figures, lo_figures, readout_figures
+from .figures import hrr_figures, lo_figures
+from .readout import readout_figures
 from .startup import startup_figures
 from .waveform import MeasureError, read_waveform
 

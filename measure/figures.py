@@ -3,7 +3,7 @@ import math
 import numpy as np
 
 from .crossings import LOCK_CYCLES, check_lock, first_rising
-from .phase import cycle_phase_errors, duty_pct, pair_spacing, ring_spacings, settle_cycle, worst
+from .phase import cycle_phase_errors, duty_pct, ring_spacings, settle_cycle, worst
 from .spectrum import tone_amplitude
 from .waveform import MeasureError, time_mean
 
@@ -12,7 +12,6 @@ Q = [f"q{k}" for k in range(8)]
 SOURCE = "lo_src"
 MEASURED_CYCLES = 16
 SETTLE_MARGIN_CYCLES = 10
-AVERAGER_TOLERANCE = 0.002
 
 
 def lo_figures(record, flo, vdd):
@@ -79,43 +78,3 @@ def hrr_figures(fundamental, third, fifth, flo, offset):
     hrr5 = 20 * math.log10(a1 / a5)
     return [("hrr3_db", hrr3), ("hrr5_db", hrr5), ("hrr_min_db", min(hrr3, hrr5)),
             ("a1_mv", a1 * 1e3), ("a3_mv", a3 * 1e3), ("a5_mv", a5 * 1e3)]
-
-
-def pair_reading(record, pair, flo, vdd):
-    """Monitor voltage and true pulse-centre spacing of pair k, in cycles 90 to 100 after select."""
-    first, second = LO[pair], LO[(pair + 1) % len(LO)]
-    record.require(["mon_out", "sel", first, second])
-    period = 1 / flo
-    level = vdd / 2
-    selected = first_rising(record, "sel", level)
-    start, stop = selected + 90 * period, selected + 100 * period
-    record.covers(selected + 80 * period, stop, f"pair {pair}'s readout")
-
-    check_lock(record, [first, second], flo, start, stop, level)
-    truth = pair_spacing(record, first, second, flo, start, stop, level)
-
-    early = time_mean(record, "mon_out", selected + 80 * period, start)
-    late = time_mean(record, "mon_out", start, stop)
-    if not abs(early - late) <= AVERAGER_TOLERANCE * abs(late):
-        raise MeasureError(
-            f"{record.source}: mon_out has not settled, its mean moves from {early * 1e3:.4f} mV "
-            f"in cycles 80 to 90 to {late * 1e3:.4f} mV in cycles 90 to 100")
-    return late, truth
-
-
-def readout_figures(records, flo, vdd):
-    """Spacings read from the monitor voltage of each pair against their zero-crossing truth."""
-    if len(records) != len(LO):
-        raise MeasureError(f"readout needs {len(LO)} pair runs, got {len(records)}")
-    readings = [pair_reading(record, pair, flo, vdd) for pair, record in enumerate(records)]
-    voltages = np.array([voltage for voltage, _ in readings])
-    truths = np.array([truth for _, truth in readings])
-    if not voltages.sum() > 0:
-        raise MeasureError("the monitor voltages of the eight pairs do not sum to a positive value")
-
-    readouts = 360 * voltages / voltages.sum()
-    _, error = worst(readouts - truths)
-    figures = [("spacing_error_deg", abs(error))]
-    for pair in range(len(LO)):
-        figures += [(f"readout{pair}_deg", readouts[pair]), (f"truth{pair}_deg", truths[pair])]
-    return figures

@@ -117,46 +117,22 @@ xqln_3 qm3 qm7 vss vss sg13_lv_nmos w=0.3u l=0.13u
 xqlp_7 qm7 qm3 vdd vdd sg13_lv_pmos w=0.6u l=0.13u
 xqln_7 qm7 qm3 vss vss sg13_lv_nmos w=0.3u l=0.13u
 
-* q-side dummy loads, each a 7-unit switch gate and two monitor
-* transmission gates held off, with q_k on their drains
-xdsw0 vss q0 vss vss sg13_lv_nmos w=2.1u l=0.28u
-xdtn0_0 q0 vss vss vss sg13_lv_nmos w=0.5u l=0.13u
-xdtp0_0 q0 vdd vdd vdd sg13_lv_pmos w=1u l=0.13u
-xdtn0_1 q0 vss vss vss sg13_lv_nmos w=0.5u l=0.13u
-xdtp0_1 q0 vdd vdd vdd sg13_lv_pmos w=1u l=0.13u
-xdsw1 vss q1 vss vss sg13_lv_nmos w=2.1u l=0.28u
-xdtn1_0 q1 vss vss vss sg13_lv_nmos w=0.5u l=0.13u
-xdtp1_0 q1 vdd vdd vdd sg13_lv_pmos w=1u l=0.13u
-xdtn1_1 q1 vss vss vss sg13_lv_nmos w=0.5u l=0.13u
-xdtp1_1 q1 vdd vdd vdd sg13_lv_pmos w=1u l=0.13u
-xdsw2 vss q2 vss vss sg13_lv_nmos w=2.1u l=0.28u
-xdtn2_0 q2 vss vss vss sg13_lv_nmos w=0.5u l=0.13u
-xdtp2_0 q2 vdd vdd vdd sg13_lv_pmos w=1u l=0.13u
-xdtn2_1 q2 vss vss vss sg13_lv_nmos w=0.5u l=0.13u
-xdtp2_1 q2 vdd vdd vdd sg13_lv_pmos w=1u l=0.13u
-xdsw3 vss q3 vss vss sg13_lv_nmos w=2.1u l=0.28u
-xdtn3_0 q3 vss vss vss sg13_lv_nmos w=0.5u l=0.13u
-xdtp3_0 q3 vdd vdd vdd sg13_lv_pmos w=1u l=0.13u
-xdtn3_1 q3 vss vss vss sg13_lv_nmos w=0.5u l=0.13u
-xdtp3_1 q3 vdd vdd vdd sg13_lv_pmos w=1u l=0.13u
-xdsw4 vss q4 vss vss sg13_lv_nmos w=2.1u l=0.28u
-xdtn4_0 q4 vss vss vss sg13_lv_nmos w=0.5u l=0.13u
-xdtp4_0 q4 vdd vdd vdd sg13_lv_pmos w=1u l=0.13u
-xdtn4_1 q4 vss vss vss sg13_lv_nmos w=0.5u l=0.13u
-xdtp4_1 q4 vdd vdd vdd sg13_lv_pmos w=1u l=0.13u
-xdsw5 vss q5 vss vss sg13_lv_nmos w=2.1u l=0.28u
-xdtn5_0 q5 vss vss vss sg13_lv_nmos w=0.5u l=0.13u
-xdtp5_0 q5 vdd vdd vdd sg13_lv_pmos w=1u l=0.13u
-xdtn5_1 q5 vss vss vss sg13_lv_nmos w=0.5u l=0.13u
-xdtp5_1 q5 vdd vdd vdd sg13_lv_pmos w=1u l=0.13u
-xdsw6 vss q6 vss vss sg13_lv_nmos w=2.1u l=0.28u
-xdtn6_0 q6 vss vss vss sg13_lv_nmos w=0.5u l=0.13u
-xdtp6_0 q6 vdd vdd vdd sg13_lv_pmos w=1u l=0.13u
-xdtn6_1 q6 vss vss vss sg13_lv_nmos w=0.5u l=0.13u
-xdtp6_1 q6 vdd vdd vdd sg13_lv_pmos w=1u l=0.13u
-xdsw7 vss q7 vss vss sg13_lv_nmos w=2.1u l=0.28u
-xdtn7_0 q7 vss vss vss sg13_lv_nmos w=0.5u l=0.13u
-xdtp7_0 q7 vdd vdd vdd sg13_lv_pmos w=1u l=0.13u
-xdtn7_1 q7 vss vss vss sg13_lv_nmos w=0.5u l=0.13u
-xdtp7_1 q7 vdd vdd vdd sg13_lv_pmos w=1u l=0.13u
+* q-side dummy loads, the gate area of one i-side output's load: a 7-unit switch
+* (0.588 um2) and the nmos (0.208 um2) and pmos (0.52 um2) of two monitor pass gates
+xdn0 vss q0 vss vss sg13_lv_nmos w=2.84u l=0.28u $ 0.796 um2 of nmos gate
+xdp0 vdd q0 vdd vdd sg13_lv_pmos w=4u l=0.13u $ 0.52 um2 of pmos gate
+xdn1 vss q1 vss vss sg13_lv_nmos w=2.84u l=0.28u $ 0.796 um2 of nmos gate
+xdp1 vdd q1 vdd vdd sg13_lv_pmos w=4u l=0.13u $ 0.52 um2 of pmos gate
+xdn2 vss q2 vss vss sg13_lv_nmos w=2.84u l=0.28u $ 0.796 um2 of nmos gate
+xdp2 vdd q2 vdd vdd sg13_lv_pmos w=4u l=0.13u $ 0.52 um2 of pmos gate
+xdn3 vss q3 vss vss sg13_lv_nmos w=2.84u l=0.28u $ 0.796 um2 of nmos gate
+xdp3 vdd q3 vdd vdd sg13_lv_pmos w=4u l=0.13u $ 0.52 um2 of pmos gate
+xdn4 vss q4 vss vss sg13_lv_nmos w=2.84u l=0.28u $ 0.796 um2 of nmos gate
+xdp4 vdd q4 vdd vdd sg13_lv_pmos w=4u l=0.13u $ 0.52 um2 of pmos gate
+xdn5 vss q5 vss vss sg13_lv_nmos w=2.84u l=0.28u $ 0.796 um2 of nmos gate
+xdp5 vdd q5 vdd vdd sg13_lv_pmos w=4u l=0.13u $ 0.52 um2 of pmos gate
+xdn6 vss q6 vss vss sg13_lv_nmos w=2.84u l=0.28u $ 0.796 um2 of nmos gate
+xdp6 vdd q6 vdd vdd sg13_lv_pmos w=4u l=0.13u $ 0.52 um2 of pmos gate
+xdn7 vss q7 vss vss sg13_lv_nmos w=2.84u l=0.28u $ 0.796 um2 of nmos gate
+xdp7 vdd q7 vdd vdd sg13_lv_pmos w=4u l=0.13u $ 0.52 um2 of pmos gate
 .ends lobuf

@@ -1,91 +1,131 @@
 .subckt monitor lo0 lo1 lo2 lo3 lo4 lo5 lo6 lo7 sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 mon_out vdd vss
 
 * select inverters
-xmn_sel0 select_bar0 sel0 vss vss sg13_lv_nmos w=0.3u l=0.13u $ static, drives two gates
-xmp_sel0 select_bar0 sel0 vdd vdd sg13_lv_pmos w=0.6u l=0.13u $ static, drives two gates
-xmn_sel1 select_bar1 sel1 vss vss sg13_lv_nmos w=0.3u l=0.13u $ static, drives two gates
-xmp_sel1 select_bar1 sel1 vdd vdd sg13_lv_pmos w=0.6u l=0.13u $ static, drives two gates
-xmn_sel2 select_bar2 sel2 vss vss sg13_lv_nmos w=0.3u l=0.13u $ static, drives two gates
-xmp_sel2 select_bar2 sel2 vdd vdd sg13_lv_pmos w=0.6u l=0.13u $ static, drives two gates
-xmn_sel3 select_bar3 sel3 vss vss sg13_lv_nmos w=0.3u l=0.13u $ static, drives two gates
-xmp_sel3 select_bar3 sel3 vdd vdd sg13_lv_pmos w=0.6u l=0.13u $ static, drives two gates
-xmn_sel4 select_bar4 sel4 vss vss sg13_lv_nmos w=0.3u l=0.13u $ static, drives two gates
-xmp_sel4 select_bar4 sel4 vdd vdd sg13_lv_pmos w=0.6u l=0.13u $ static, drives two gates
-xmn_sel5 select_bar5 sel5 vss vss sg13_lv_nmos w=0.3u l=0.13u $ static, drives two gates
-xmp_sel5 select_bar5 sel5 vdd vdd sg13_lv_pmos w=0.6u l=0.13u $ static, drives two gates
-xmn_sel6 select_bar6 sel6 vss vss sg13_lv_nmos w=0.3u l=0.13u $ static, drives two gates
-xmp_sel6 select_bar6 sel6 vdd vdd sg13_lv_pmos w=0.6u l=0.13u $ static, drives two gates
-xmn_sel7 select_bar7 sel7 vss vss sg13_lv_nmos w=0.3u l=0.13u $ static, drives two gates
-xmp_sel7 select_bar7 sel7 vdd vdd sg13_lv_pmos w=0.6u l=0.13u $ static, drives two gates
+* Sized far above a static load. A weak select_bar line bounces with every lo edge through the
+* pass gates' pmos and moves the mux delay by pair.
+xmn_select0 select_bar0 sel0 vss vss sg13_lv_nmos w=2u l=0.13u $ holds select_bar against lo kicks
+xmp_select0 select_bar0 sel0 vdd vdd sg13_lv_pmos w=4u l=0.13u $ holds select_bar against lo kicks
+xmn_select1 select_bar1 sel1 vss vss sg13_lv_nmos w=2u l=0.13u $ holds select_bar against lo kicks
+xmp_select1 select_bar1 sel1 vdd vdd sg13_lv_pmos w=4u l=0.13u $ holds select_bar against lo kicks
+xmn_select2 select_bar2 sel2 vss vss sg13_lv_nmos w=2u l=0.13u $ holds select_bar against lo kicks
+xmp_select2 select_bar2 sel2 vdd vdd sg13_lv_pmos w=4u l=0.13u $ holds select_bar against lo kicks
+xmn_select3 select_bar3 sel3 vss vss sg13_lv_nmos w=2u l=0.13u $ holds select_bar against lo kicks
+xmp_select3 select_bar3 sel3 vdd vdd sg13_lv_pmos w=4u l=0.13u $ holds select_bar against lo kicks
+xmn_select4 select_bar4 sel4 vss vss sg13_lv_nmos w=2u l=0.13u $ holds select_bar against lo kicks
+xmp_select4 select_bar4 sel4 vdd vdd sg13_lv_pmos w=4u l=0.13u $ holds select_bar against lo kicks
+xmn_select5 select_bar5 sel5 vss vss sg13_lv_nmos w=2u l=0.13u $ holds select_bar against lo kicks
+xmp_select5 select_bar5 sel5 vdd vdd sg13_lv_pmos w=4u l=0.13u $ holds select_bar against lo kicks
+xmn_select6 select_bar6 sel6 vss vss sg13_lv_nmos w=2u l=0.13u $ holds select_bar against lo kicks
+xmp_select6 select_bar6 sel6 vdd vdd sg13_lv_pmos w=4u l=0.13u $ holds select_bar against lo kicks
+xmn_select7 select_bar7 sel7 vss vss sg13_lv_nmos w=2u l=0.13u $ holds select_bar against lo kicks
+xmp_select7 select_bar7 sel7 vdd vdd sg13_lv_pmos w=4u l=0.13u $ holds select_bar against lo kicks
 
-* mux a, lo_k for pair k
-xmn_a0 lo0 sel0 mux_a vss sg13_lv_nmos w=0.6u l=0.13u $ edge at mux_a under 25 ps
-xmp_a0 lo0 select_bar0 mux_a vdd sg13_lv_pmos w=1.2u l=0.13u $ matches nmos conductance
-xmn_a1 lo1 sel1 mux_a vss sg13_lv_nmos w=0.6u l=0.13u $ edge at mux_a under 25 ps
-xmp_a1 lo1 select_bar1 mux_a vdd sg13_lv_pmos w=1.2u l=0.13u $ matches nmos conductance
-xmn_a2 lo2 sel2 mux_a vss sg13_lv_nmos w=0.6u l=0.13u $ edge at mux_a under 25 ps
-xmp_a2 lo2 select_bar2 mux_a vdd sg13_lv_pmos w=1.2u l=0.13u $ matches nmos conductance
-xmn_a3 lo3 sel3 mux_a vss sg13_lv_nmos w=0.6u l=0.13u $ edge at mux_a under 25 ps
-xmp_a3 lo3 select_bar3 mux_a vdd sg13_lv_pmos w=1.2u l=0.13u $ matches nmos conductance
-xmn_a4 lo4 sel4 mux_a vss sg13_lv_nmos w=0.6u l=0.13u $ edge at mux_a under 25 ps
-xmp_a4 lo4 select_bar4 mux_a vdd sg13_lv_pmos w=1.2u l=0.13u $ matches nmos conductance
-xmn_a5 lo5 sel5 mux_a vss sg13_lv_nmos w=0.6u l=0.13u $ edge at mux_a under 25 ps
-xmp_a5 lo5 select_bar5 mux_a vdd sg13_lv_pmos w=1.2u l=0.13u $ matches nmos conductance
-xmn_a6 lo6 sel6 mux_a vss sg13_lv_nmos w=0.6u l=0.13u $ edge at mux_a under 25 ps
-xmp_a6 lo6 select_bar6 mux_a vdd sg13_lv_pmos w=1.2u l=0.13u $ matches nmos conductance
-xmn_a7 lo7 sel7 mux_a vss sg13_lv_nmos w=0.6u l=0.13u $ edge at mux_a under 25 ps
-xmp_a7 lo7 select_bar7 mux_a vdd sg13_lv_pmos w=1.2u l=0.13u $ matches nmos conductance
-
-* mux b, lo_(k+1) for pair k
-xmn_b0 lo1 sel0 mux_b vss sg13_lv_nmos w=0.6u l=0.13u $ same as mux a
-xmp_b0 lo1 select_bar0 mux_b vdd sg13_lv_pmos w=1.2u l=0.13u $ same as mux a
-xmn_b1 lo2 sel1 mux_b vss sg13_lv_nmos w=0.6u l=0.13u $ same as mux a
-xmp_b1 lo2 select_bar1 mux_b vdd sg13_lv_pmos w=1.2u l=0.13u $ same as mux a
-xmn_b2 lo3 sel2 mux_b vss sg13_lv_nmos w=0.6u l=0.13u $ same as mux a
-xmp_b2 lo3 select_bar2 mux_b vdd sg13_lv_pmos w=1.2u l=0.13u $ same as mux a
-xmn_b3 lo4 sel3 mux_b vss sg13_lv_nmos w=0.6u l=0.13u $ same as mux a
-xmp_b3 lo4 select_bar3 mux_b vdd sg13_lv_pmos w=1.2u l=0.13u $ same as mux a
-xmn_b4 lo5 sel4 mux_b vss sg13_lv_nmos w=0.6u l=0.13u $ same as mux a
-xmp_b4 lo5 select_bar4 mux_b vdd sg13_lv_pmos w=1.2u l=0.13u $ same as mux a
-xmn_b5 lo6 sel5 mux_b vss sg13_lv_nmos w=0.6u l=0.13u $ same as mux a
-xmp_b5 lo6 select_bar5 mux_b vdd sg13_lv_pmos w=1.2u l=0.13u $ same as mux a
-xmn_b6 lo7 sel6 mux_b vss sg13_lv_nmos w=0.6u l=0.13u $ same as mux a
-xmp_b6 lo7 select_bar6 mux_b vdd sg13_lv_pmos w=1.2u l=0.13u $ same as mux a
-xmn_b7 lo0 sel7 mux_b vss sg13_lv_nmos w=0.6u l=0.13u $ same as mux a
-xmp_b7 lo0 select_bar7 mux_b vdd sg13_lv_pmos w=1.2u l=0.13u $ same as mux a
+* pair muxes
+* The gates sit in two diffusion strips in which every lo_k region is shared by its two gates and
+* every mux region by two gates, except one strip end per mux, so both muxes and all eight lo_k
+* carry the same diffusion.
+xmn_a0 lo0 sel0 mux_a vss sg13_lv_nmos w=0.8u l=0.13u ad=0.152p pd=1.18u as=0.272p ps=2.28u $ light lo load
+xmp_a0 lo0 select_bar0 mux_a vdd sg13_lv_pmos w=2u l=0.13u ad=0.38p pd=2.38u as=0.68p ps=4.68u $ conducts with the nmos at mid-supply
+xmn_b0 lo1 sel0 mux_b vss sg13_lv_nmos w=0.8u l=0.13u ad=0.152p pd=1.18u as=0.152p ps=1.18u $ light lo load
+xmp_b0 lo1 select_bar0 mux_b vdd sg13_lv_pmos w=2u l=0.13u ad=0.38p pd=2.38u as=0.38p ps=2.38u $ conducts with the nmos at mid-supply
+xmn_a1 lo1 sel1 mux_a vss sg13_lv_nmos w=0.8u l=0.13u ad=0.152p pd=1.18u as=0.152p ps=1.18u $ light lo load
+xmp_a1 lo1 select_bar1 mux_a vdd sg13_lv_pmos w=2u l=0.13u ad=0.38p pd=2.38u as=0.38p ps=2.38u $ conducts with the nmos at mid-supply
+xmn_b1 lo2 sel1 mux_b vss sg13_lv_nmos w=0.8u l=0.13u ad=0.152p pd=1.18u as=0.152p ps=1.18u $ light lo load
+xmp_b1 lo2 select_bar1 mux_b vdd sg13_lv_pmos w=2u l=0.13u ad=0.38p pd=2.38u as=0.38p ps=2.38u $ conducts with the nmos at mid-supply
+xmn_a2 lo2 sel2 mux_a vss sg13_lv_nmos w=0.8u l=0.13u ad=0.152p pd=1.18u as=0.152p ps=1.18u $ light lo load
+xmp_a2 lo2 select_bar2 mux_a vdd sg13_lv_pmos w=2u l=0.13u ad=0.38p pd=2.38u as=0.38p ps=2.38u $ conducts with the nmos at mid-supply
+xmn_b2 lo3 sel2 mux_b vss sg13_lv_nmos w=0.8u l=0.13u ad=0.152p pd=1.18u as=0.152p ps=1.18u $ light lo load
+xmp_b2 lo3 select_bar2 mux_b vdd sg13_lv_pmos w=2u l=0.13u ad=0.38p pd=2.38u as=0.38p ps=2.38u $ conducts with the nmos at mid-supply
+xmn_a3 lo3 sel3 mux_a vss sg13_lv_nmos w=0.8u l=0.13u ad=0.152p pd=1.18u as=0.152p ps=1.18u $ light lo load
+xmp_a3 lo3 select_bar3 mux_a vdd sg13_lv_pmos w=2u l=0.13u ad=0.38p pd=2.38u as=0.38p ps=2.38u $ conducts with the nmos at mid-supply
+xmn_b3 lo4 sel3 mux_b vss sg13_lv_nmos w=0.8u l=0.13u ad=0.152p pd=1.18u as=0.272p ps=2.28u $ light lo load
+xmp_b3 lo4 select_bar3 mux_b vdd sg13_lv_pmos w=2u l=0.13u ad=0.38p pd=2.38u as=0.68p ps=4.68u $ conducts with the nmos at mid-supply
+xmn_a4 lo4 sel4 mux_a vss sg13_lv_nmos w=0.8u l=0.13u ad=0.152p pd=1.18u as=0.152p ps=1.18u $ light lo load
+xmp_a4 lo4 select_bar4 mux_a vdd sg13_lv_pmos w=2u l=0.13u ad=0.38p pd=2.38u as=0.38p ps=2.38u $ conducts with the nmos at mid-supply
+xmn_b4 lo5 sel4 mux_b vss sg13_lv_nmos w=0.8u l=0.13u ad=0.152p pd=1.18u as=0.152p ps=1.18u $ light lo load
+xmp_b4 lo5 select_bar4 mux_b vdd sg13_lv_pmos w=2u l=0.13u ad=0.38p pd=2.38u as=0.38p ps=2.38u $ conducts with the nmos at mid-supply
+xmn_a5 lo5 sel5 mux_a vss sg13_lv_nmos w=0.8u l=0.13u ad=0.152p pd=1.18u as=0.272p ps=2.28u $ light lo load
+xmp_a5 lo5 select_bar5 mux_a vdd sg13_lv_pmos w=2u l=0.13u ad=0.38p pd=2.38u as=0.68p ps=4.68u $ conducts with the nmos at mid-supply
+xmn_b5 lo6 sel5 mux_b vss sg13_lv_nmos w=0.8u l=0.13u ad=0.152p pd=1.18u as=0.152p ps=1.18u $ light lo load
+xmp_b5 lo6 select_bar5 mux_b vdd sg13_lv_pmos w=2u l=0.13u ad=0.38p pd=2.38u as=0.38p ps=2.38u $ conducts with the nmos at mid-supply
+xmn_a6 lo6 sel6 mux_a vss sg13_lv_nmos w=0.8u l=0.13u ad=0.152p pd=1.18u as=0.152p ps=1.18u $ light lo load
+xmp_a6 lo6 select_bar6 mux_a vdd sg13_lv_pmos w=2u l=0.13u ad=0.38p pd=2.38u as=0.38p ps=2.38u $ conducts with the nmos at mid-supply
+xmn_b6 lo7 sel6 mux_b vss sg13_lv_nmos w=0.8u l=0.13u ad=0.152p pd=1.18u as=0.152p ps=1.18u $ light lo load
+xmp_b6 lo7 select_bar6 mux_b vdd sg13_lv_pmos w=2u l=0.13u ad=0.38p pd=2.38u as=0.38p ps=2.38u $ conducts with the nmos at mid-supply
+xmn_a7 lo7 sel7 mux_a vss sg13_lv_nmos w=0.8u l=0.13u ad=0.152p pd=1.18u as=0.152p ps=1.18u $ light lo load
+xmp_a7 lo7 select_bar7 mux_a vdd sg13_lv_pmos w=2u l=0.13u ad=0.38p pd=2.38u as=0.38p ps=2.38u $ conducts with the nmos at mid-supply
+xmn_b7 lo0 sel7 mux_b vss sg13_lv_nmos w=0.8u l=0.13u ad=0.152p pd=1.18u as=0.272p ps=2.28u $ light lo load
+xmp_b7 lo0 select_bar7 mux_b vdd sg13_lv_pmos w=2u l=0.13u ad=0.38p pd=2.38u as=0.68p ps=4.68u $ conducts with the nmos at mid-supply
 
 * idle pull-downs
-* Both are always on. At about 4 uA they are two orders below a selected gate's current, and
-* they need no idle decode.
+* Always on. At a few microamps they are far below a selected gate's current, so they need no
+* idle decode and hold both mux outputs low when every select is low.
 xmn_hold_a mux_a vdd vss vss sg13_lv_nmos w=0.15u l=4u $ long channel, a few ua
 xmn_hold_b mux_b vdd vss vss sg13_lv_nmos w=0.15u l=4u $ long channel, a few ua
 
-* restoring buffers
-xmn_buf_a1 a_bar mux_a vss vss sg13_lv_nmos w=0.4u l=0.13u $ light load on mux_a
-xmp_buf_a1 a_bar mux_a vdd vdd sg13_lv_pmos w=0.8u l=0.13u $ threshold near mid-supply
-xmn_buf_a2 a a_bar vss vss sg13_lv_nmos w=0.8u l=0.13u $ drives four xor gates
-xmp_buf_a2 a a_bar vdd vdd sg13_lv_pmos w=1.6u l=0.13u $ drives four xor gates
-xmn_buf_b1 b_bar mux_b vss vss sg13_lv_nmos w=0.4u l=0.13u $ same as a side
-xmp_buf_b1 b_bar mux_b vdd vdd sg13_lv_pmos w=0.8u l=0.13u $ same as a side
-xmn_buf_b2 b b_bar vss vss sg13_lv_nmos w=0.8u l=0.13u $ same as a side
-xmp_buf_b2 b b_bar vdd vdd sg13_lv_pmos w=1.6u l=0.13u $ same as a side
+* a side, true and complement at equal delay
+* The complement goes through a pass gate where the true signal goes through an inverter, so
+* both reach the gap gates together and each gap stays near the spacing wide at ss_cold. A
+* delay mismatch between them moves width from one gap to the other and leaves the sum.
+xmn_sense_a sense_a mux_a vss vss sg13_lv_nmos w=1.5u l=0.13u $ small load on the mux
+xmp_sense_a sense_a mux_a vdd vdd sg13_lv_pmos w=3.5u l=0.13u $ threshold near mid-supply
+xmn_true_first_a true_first_a sense_a vss vss sg13_lv_nmos w=1.5u l=0.13u $ delay equal to the pass gate
+xmp_true_first_a true_first_a sense_a vdd vdd sg13_lv_pmos w=3.5u l=0.13u $ delay equal to the pass gate
+xmn_comp_first_a sense_a vdd comp_first_a vss sg13_lv_nmos w=1.5u l=0.13u $ delay equal to the inverter
+xmp_comp_first_a sense_a vss comp_first_a vdd sg13_lv_pmos w=3u l=0.13u $ delay equal to the inverter
+xmn_true_second_a true_second_a true_first_a vss vss sg13_lv_nmos w=1.5u l=0.13u $ sharpens the edge, same on both paths
+xmp_true_second_a true_second_a true_first_a vdd vdd sg13_lv_pmos w=3.5u l=0.13u $ sharpens the edge, same on both paths
+xmn_comp_second_a comp_second_a comp_first_a vss vss sg13_lv_nmos w=1.5u l=0.13u $ sharpens the edge, same on both paths
+xmp_comp_second_a comp_second_a comp_first_a vdd vdd sg13_lv_pmos w=3.5u l=0.13u $ sharpens the edge, same on both paths
+xmn_true_a true_a true_second_a vss vss sg13_lv_nmos w=2u l=0.13u $ drives a 4 um and a 2 um gate
+xmp_true_a1 true_a true_second_a vdd vdd sg13_lv_pmos w=2.5u l=0.13u $ half of 5 um
+xmp_true_a2 true_a true_second_a vdd vdd sg13_lv_pmos w=2.5u l=0.13u $ half of 5 um
+xmn_comp_a comp_a comp_second_a vss vss sg13_lv_nmos w=2u l=0.13u $ drives a 4 um and a 2 um gate
+xmp_comp_a1 comp_a comp_second_a vdd vdd sg13_lv_pmos w=2.5u l=0.13u $ half of 5 um
+xmp_comp_a2 comp_a comp_second_a vdd vdd sg13_lv_pmos w=2.5u l=0.13u $ half of 5 um
 
-* xnor, not(a.b_bar + a_bar.b)
-xmn_xnor1 xnor a xnor_n1 vss sg13_lv_nmos w=0.8u l=0.13u as=0.08p ps=0.2u $ two in series, edge under 20 ps
-xmn_xnor2 xnor_n1 b_bar vss vss sg13_lv_nmos w=0.8u l=0.13u ad=0.08p pd=0.2u as=0.272p ps=2.28u $ two in series, edge under 20 ps
-xmn_xnor3 xnor a_bar xnor_n2 vss sg13_lv_nmos w=0.8u l=0.13u as=0.08p ps=0.2u $ two in series, edge under 20 ps
-xmn_xnor4 xnor_n2 b vss vss sg13_lv_nmos w=0.8u l=0.13u ad=0.08p pd=0.2u as=0.272p ps=2.28u $ two in series, edge under 20 ps
-xmp_xnor1 xnor_p a vdd vdd sg13_lv_pmos w=1.6u l=0.13u $ pull-up equal to pull-down
-xmp_xnor2 xnor_p b_bar vdd vdd sg13_lv_pmos w=1.6u l=0.13u $ pull-up equal to pull-down
-xmp_xnor3 xnor a_bar xnor_p vdd sg13_lv_pmos w=1.6u l=0.13u $ pull-up equal to pull-down
-xmp_xnor4 xnor b xnor_p vdd sg13_lv_pmos w=1.6u l=0.13u $ pull-up equal to pull-down
+* b side, true and complement at equal delay
+xmn_sense_b sense_b mux_b vss vss sg13_lv_nmos w=1.5u l=0.13u $ small load on the mux
+xmp_sense_b sense_b mux_b vdd vdd sg13_lv_pmos w=3.5u l=0.13u $ threshold near mid-supply
+xmn_true_first_b true_first_b sense_b vss vss sg13_lv_nmos w=1.5u l=0.13u $ delay equal to the pass gate
+xmp_true_first_b true_first_b sense_b vdd vdd sg13_lv_pmos w=3.5u l=0.13u $ delay equal to the pass gate
+xmn_comp_first_b sense_b vdd comp_first_b vss sg13_lv_nmos w=1.5u l=0.13u $ delay equal to the inverter
+xmp_comp_first_b sense_b vss comp_first_b vdd sg13_lv_pmos w=3u l=0.13u $ delay equal to the inverter
+xmn_true_second_b true_second_b true_first_b vss vss sg13_lv_nmos w=1.5u l=0.13u $ sharpens the edge, same on both paths
+xmp_true_second_b true_second_b true_first_b vdd vdd sg13_lv_pmos w=3.5u l=0.13u $ sharpens the edge, same on both paths
+xmn_comp_second_b comp_second_b comp_first_b vss vss sg13_lv_nmos w=1.5u l=0.13u $ sharpens the edge, same on both paths
+xmp_comp_second_b comp_second_b comp_first_b vdd vdd sg13_lv_pmos w=3.5u l=0.13u $ sharpens the edge, same on both paths
+xmn_true_b true_b true_second_b vss vss sg13_lv_nmos w=2u l=0.13u $ drives a 4 um and a 2 um gate
+xmp_true_b1 true_b true_second_b vdd vdd sg13_lv_pmos w=2.5u l=0.13u $ half of 5 um
+xmp_true_b2 true_b true_second_b vdd vdd sg13_lv_pmos w=2.5u l=0.13u $ half of 5 um
+xmn_comp_b comp_b comp_second_b vss vss sg13_lv_nmos w=2u l=0.13u $ drives a 4 um and a 2 um gate
+xmp_comp_b1 comp_b comp_second_b vdd vdd sg13_lv_pmos w=2.5u l=0.13u $ half of 5 um
+xmp_comp_b2 comp_b comp_second_b vdd vdd sg13_lv_pmos w=2.5u l=0.13u $ half of 5 um
 
-* xor driver
-xmn_drive xor xnor vss vss sg13_lv_nmos w=1.5u l=0.13u $ well under the averager resistor
-xmp_drive xor xnor vdd vdd sg13_lv_pmos w=3u l=0.13u $ on-resistance equal to nmos
+* gap gates
+* rise_gap_bar is low from the rising edge of a to that of b, fall_gap_bar from the falling edge of
+* a to that of b, so the two gaps together last twice the pulse-centre spacing.
+xmn_rise_start rise_gap_bar true_a rise_stack vss sg13_lv_nmos w=4u l=0.13u $ full swing in a 41 degree gap at ss_cold
+xmn_rise_end rise_stack comp_b vss vss sg13_lv_nmos w=4u l=0.13u $ full swing in a 41 degree gap at ss_cold
+xmp_rise_start rise_gap_bar true_a vdd vdd sg13_lv_pmos w=2u l=0.13u $ slow rise offsets the driver's
+xmp_rise_end rise_gap_bar comp_b vdd vdd sg13_lv_pmos w=2u l=0.13u $ slow rise offsets the driver's
+xmn_fall_start fall_gap_bar comp_a fall_stack vss sg13_lv_nmos w=4u l=0.13u $ full swing in a 41 degree gap at ss_cold
+xmn_fall_end fall_stack true_b vss vss sg13_lv_nmos w=4u l=0.13u $ full swing in a 41 degree gap at ss_cold
+xmp_fall_start fall_gap_bar comp_a vdd vdd sg13_lv_pmos w=2u l=0.13u $ slow rise offsets the driver's
+xmp_fall_end fall_gap_bar true_b vdd vdd sg13_lv_pmos w=2u l=0.13u $ slow rise offsets the driver's
+
+* drivers
+xmn_drive_rise rise_gap rise_gap_bar vss vss sg13_lv_nmos w=1.2u l=0.13u $ well under the averager resistor
+xmp_drive_rise rise_gap rise_gap_bar vdd vdd sg13_lv_pmos w=2u l=0.13u $ slow rise offsets the gap gate's
+xmn_drive_fall fall_gap fall_gap_bar vss vss sg13_lv_nmos w=1.2u l=0.13u $ well under the averager resistor
+xmp_drive_fall fall_gap fall_gap_bar vdd vdd sg13_lv_pmos w=2u l=0.13u $ slow rise offsets the gap gate's
 
 * averager
-xr_average xor mon_out vss rsil w=0.5u l=250u $ 3.5k, with the pad about 11 ns
-xc_average mon_out vss cap_cmim w=25.8u l=25.8u $ 1 pf, time constant without the pad
+* Each gap drives its own resistor, so mon_out holds half the mean of the two gap trains. With
+* the 2 pf pad the time constant is about 5 ns, and mon_out is within 0.2% of its mean 28 lo
+* cycles after select at 862 mhz.
+xr_rise rise_gap mon_out vss rsil w=0.5u l=250u $ 3.5 kohm, time constant with the pad
+xr_fall fall_gap mon_out vss rsil w=0.5u l=250u $ 3.5 kohm, equal to the rise branch
+xc_average mon_out vss cap_cmim w=13u l=13u $ about 0.25 pf beside the 2 pf pad
 
 .ends monitor

@@ -27,6 +27,11 @@ def expected_readouts(gains):
     return 360 * voltages / voltages.sum()
 
 
+def command(paths):
+    return subprocess.run([sys.executable, "-m", "measure", "readout", "--flo", str(FLO), "--vdd", str(VDD),
+                           *map(str, paths)], cwd=ROOT, capture_output=True, text=True, timeout=60)
+
+
 @pytest.fixture(scope="module")
 def ideal(tmp_path_factory):
     return readout_records(tmp_path_factory.mktemp("ideal"), FLO, ideal_voltages(TRUTH), lag=LAG)
@@ -45,6 +50,18 @@ def test_ideal_monitor_reads_known_spacings(ideal_records):
     error, readouts, truths = measure_readout(ideal_records)
     assert truths == pytest.approx(TRUTH, abs=0.01)
     assert readouts == pytest.approx(TRUTH, abs=0.01)
+    assert error == pytest.approx(0.0, abs=0.01)
+
+
+def test_truth_is_the_pulse_centre_spacing(tmp_path):
+    # lo6 high for 50.4% with exact 45 degree rising spacing moves its pulse centre by 0.72 degree
+    truth = np.full(8, 45.0)
+    truth[5], truth[6] = 45.72, 44.28
+    paths = readout_records(tmp_path, FLO, ideal_voltages(truth), duty={"lo6": 50.4})
+    error, readouts, truths = measure_readout(paths)
+    assert truths[5] == pytest.approx(45.72, abs=0.01)
+    assert truths[6] == pytest.approx(44.28, abs=0.01)
+    assert readouts == pytest.approx(truth, abs=0.01)
     assert error == pytest.approx(0.0, abs=0.01)
 
 
@@ -82,26 +99,50 @@ def test_slow_averager_fails_settled_check(tmp_path, pairs, failing):
         measure_readout(paths)
 
 
+@pytest.mark.parametrize("cycles, settled", [(11.7, True), (13.5, False)])
+def test_settled_check_limit(tmp_path, cycles, settled):
+    # time constants that move the mean by 0.15% and 0.3% between the last two windows
+    paths = readout_records(tmp_path, FLO, ideal_voltages(TRUTH), lag=LAG, tau={4: cycles / FLO})
+    if settled:
+        assert measure_readout(paths)[0] < 0.1
+    else:
+        with pytest.raises(MeasureError, match="pair4.txt: mon_out has not settled"):
+            measure_readout(paths)
+
+
 def test_unlocked_pair_fails(tmp_path):
     paths = readout_records(tmp_path, FLO, ideal_voltages(TRUTH), lag=LAG, frequency=FLO * 1.003)
     with pytest.raises(LockError, match="ppm off"):
         measure_readout(paths)
 
 
-def test_short_record_fails(ideal_records):
-    # the runs end just before cycle 100 after select
+def test_select_inside_the_windows_fails(tmp_path):
+    # sel rises 15 cycles before the end, inside the 20 measured cycles
+    paths = readout_records(tmp_path, FLO, ideal_voltages(TRUTH), lag=LAG, select=20e-9, cycles=15)
+    with pytest.raises(MeasureError, match="sel is not high"):
+        measure_readout(paths)
+
+
+def test_record_shorter_than_the_windows_fails(ideal_records):
     records = []
     for record in ideal_records:
-        keep = record.time < record.end - 2 / FLO
+        keep = record.time > record.end - 19 / FLO
         records.append(Waveform(record.time[keep], {name: values[keep] for name, values in record.columns.items()},
                                 record.source))
     with pytest.raises(MeasureError, match="pair 0's readout needs"):
         measure_readout(records)
 
 
+def test_missing_lo_output_fails(ideal_records):
+    records = list(ideal_records)
+    columns = {name: values for name, values in records[5].columns.items() if name != "lo2"}
+    records[5] = Waveform(records[5].time, columns, records[5].source)
+    with pytest.raises(MeasureError, match="pair5.txt: missing column lo2"):
+        measure_readout(records)
+
+
 def test_command_prints_error_and_pairs(ideal):
-    result = subprocess.run([sys.executable, "-m", "measure", "readout", "--flo", str(FLO), "--vdd", str(VDD),
-                             *map(str, ideal)], cwd=ROOT, capture_output=True, text=True, timeout=60)
+    result = command(ideal)
     assert result.returncode == 0, result.stderr
     names = [line.split(" = ")[0] for line in result.stdout.splitlines()]
     assert names == ["spacing_error_deg"] + [f"{kind}{pair}_deg" for pair in range(8)
@@ -109,7 +150,17 @@ def test_command_prints_error_and_pairs(ideal):
 
 
 def test_command_needs_eight_runs(ideal):
-    result = subprocess.run([sys.executable, "-m", "measure", "readout", "--flo", str(FLO), "--vdd", str(VDD),
-                             *map(str, ideal[:7])], cwd=ROOT, capture_output=True, text=True, timeout=60)
+    result = command(ideal[:7])
     assert result.returncode != 0
     assert result.stdout == ""
+
+
+def test_command_fails_on_a_garbled_run(tmp_path, ideal):
+    lines = ideal[3].read_text().splitlines()
+    lines[40] = lines[40].replace("e", "x", 1)
+    garbled = tmp_path / "pair3.txt"
+    garbled.write_text("\n".join(lines) + "\n")
+    result = command(ideal[:3] + [garbled] + ideal[4:])
+    assert result.returncode == 1
+    assert result.stdout == ""
+    assert "pair3.txt" in result.stderr

@@ -123,24 +123,24 @@ def hrr_record(path, flo, offset, amplitude, length, inject=2e-9, vdd=1.2, seed=
     return write_record(path, time, columns)
 
 
-def readout_records(folder, flo, voltages, lag=None, vdd=1.2, select=3e-9, cycles=102, tau=None,
+def readout_records(folder, flo, voltages, lag=None, duty=None, vdd=1.2, select=2e-9, cycles=85, tau=None,
                     ripple=5e-3, frequency=None):
-    """Eight pair runs. Pair k's mon_out settles to voltages[k] after sel rises at select.
+    """Eight pair runs, each cycles LO cycles after sel rises at select.
 
-    tau maps a pair to the averager's time constant in seconds (15 ns if absent).
-    The ripple at twice flo averages to zero over whole cycles. The runs share
-    their LO outputs, which are formatted once.
+    Pair k's mon_out settles to voltages[k] with the time constant tau[k] in seconds
+    (5 ns if absent). The ripple at twice flo averages to zero over whole cycles.
+    The runs share their LO outputs, which are formatted once.
     """
     tau = tau or {}
     stop = select + cycles / flo
     time = time_grid(stop, 3, [select])
-    lo = ring(time, flo, 0.0, vdd, lag=lag, frequency=frequency)
+    lo = ring(time, flo, 0.0, vdd, lag=lag, duty=duty, frequency=frequency)
     shared = row_text([time, *lo.values()])
     since = np.clip(time - select, 0.0, None)
     select_wave = np.interp(time, [select - SELECT_EDGE / 2, select + SELECT_EDGE / 2], [0.0, vdd])
     paths = []
     for pair, voltage in enumerate(voltages):
-        settling = 1 - np.exp(-since / tau.get(pair, 15e-9))
+        settling = 1 - np.exp(-since / tau.get(pair, 5e-9))
         mon_out = voltage * settling + ripple * settling * np.sin(4 * np.pi * flo * since)
         own = row_text([mon_out, select_wave])
         path = folder / f"pair{pair}.txt"
