@@ -13,8 +13,10 @@ from band import choose_band
 FLO = 600e6
 OFFSET = 10e6
 HARMONICS = (1, 3, 5)
-T_LO = 2e-9
-ANALYSIS = "tran 5p 250n 0 5p"
+# the lo starts once the supply ramp is over, and the run leaves 60 lo cycles for lock
+# and the lock test ahead of one baseband period
+T_LO = 4e-9
+T_STOP = T_LO + 60 / FLO + 1 / OFFSET
 FIGURES = ("hrr3_db", "hrr5_db", "hrr_min_db")
 
 VECTORS = {"bb": "v(bb_p)-v(bb_n)"}
@@ -68,7 +70,7 @@ def main():
         waveform = f"tone{harmonic}.txt"
         decks.append((f"hrr_tone{harmonic}", common.deck(
             f"hrr, tone at {tone / 1e6:g} MHz, band {band}",
-            body, ANALYSIS, VECTORS, waveform, env)))
+            body, common.transient(T_STOP), VECTORS, waveform, env)))
 
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     common.run_all(decks, env["dir"])

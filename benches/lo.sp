@@ -2,13 +2,20 @@ gasket-octet lo bench
 .include $ROOT/spice/gasket_octet.spice
 .param flo=862e6
 .include $ROOT/benches/band.inc
-.param tstop={2n + 104/flo}
+
+* the supply ramps from 0, so the run needs no operating point; the lo starts once
+* the supply is up and runs 80 cycles, enough for settling, 16 measured cycles,
+* 10 of margin and the 32-cycle lock test
+.param tsupply=2n
+.param step=10p
+.param tlo=4n
+.param tstop={tlo + 80/flo}
 
 * supply through 1 ohm, balanced lo from 25 ohm a leg, rf at rest
-vsup vdd_source 0 {vdd}
+vsup vdd_source 0 pwl(0 0 {tsupply} {vdd})
 rsup vdd_source vdd 1
-vlop lo_sp 0 sin(0 0.316 {flo} 2n)
-vlon lo_sn 0 sin(0 -0.316 {flo} 2n)
+vlop lo_sp 0 sin(0 0.316 {flo} {tlo})
+vlon lo_sn 0 sin(0 -0.316 {flo} {tlo})
 rlop lo_sp lo_p 25
 rlon lo_sn lo_n 25
 vrf rf_s 0 0
@@ -37,8 +44,9 @@ rmon mon_out 0 1meg
 
 xdut lo_p lo_n band0 band1 rf bb_p bb_n sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 mon_out vdd 0 gasket_octet
 
-.options method=gear reltol=1e-4 num_threads=1
-.tran 5p {tstop} 0 5p
+.csparam tstop={tstop}
+.csparam measured={16/flo}
+.tran {step} {tstop} 0 {step}
 .save v(lo_sp) v(lo_sn) i(vsup) v(bandinfo)
 + v(xdut.lo0) v(xdut.lo1) v(xdut.lo2) v(xdut.lo3) v(xdut.lo4) v(xdut.lo5) v(xdut.lo6) v(xdut.lo7)
 + v(xdut.xlobuf.q0) v(xdut.xlobuf.q1) v(xdut.xlobuf.q2) v(xdut.xlobuf.q3)
@@ -67,7 +75,9 @@ let q7 = v(xdut.xlobuf.q7)
 let lo_src = v(lo_sp) - v(lo_sn)
 let isup = -i(vsup)
 wrdata lo.txt lo0 lo1 lo2 lo3 lo4 lo5 lo6 lo7 q0 q1 q2 q3 q4 q5 q6 q7 lo_src isup
+let from = tstop - measured
 let bandnow = v(bandinfo)[0]
 echo "band = $&bandnow"
+rusage trantime
 .endc
 .end

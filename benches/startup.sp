@@ -35,8 +35,7 @@ clo7 lo7 0 30f
 + v(c0)=0 v(c2)=0 v(c4)=0 v(c6)=0
 + v(c1)={start*vdd} v(c3)={start*vdd} v(c5)={start*vdd} v(c7)={start*vdd}
 
-.options method=gear reltol=1e-4 num_threads=1
-.tran 5p 120n 0 5p
+.tran 10p 120n 0 10p
 .save v(r0) v(r1) v(r2) v(r3) v(r4) v(r5) v(r6) v(r7)
 + v(c0) v(c1) v(c2) v(c3) v(c4) v(c5) v(c6) v(c7)
 + v(xinbuf_p.gate) v(xinbuf_n.gate)
@@ -48,5 +47,6 @@ run
 let gate_p = v(xinbuf_p.gate)
 let gate_n = v(xinbuf_n.gate)
 wrdata startup.txt r0 r1 r2 r3 r4 r5 r6 r7 c0 c1 c2 c3 c4 c5 c6 c7 gate_p gate_n
+rusage trantime
 .endc
 .end

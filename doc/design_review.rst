@@ -164,13 +164,15 @@ Cases of the second reading
        measured truth.
    * - 3
      - Normalisation hides an averager that has not settled.
-     - The readout measurement fails unless the means of mon_out over cycles
-       80 to 90 and 90 to 100 agree within 0.2% in every run; a pytest case
-       with a 100-cycle averager fails as required.
+     - The readout measurement fails unless the means of mon_out over the last
+       two 10-cycle windows of every pair run agree within 0.2%; pytest cases
+       with an averager that settles to 0.15% and to 0.3% pass and fail as
+       required.
    * - 4
      - The sequencer's clock limit is far too fast for the averager.
-     - The tester procedure in the datasheet gives each step at least 100 LO
-       cycles plus the meter's reading time. The sequencer is not built yet.
+     - The tester procedure in the datasheet gives each step at least 40 ns
+       after select plus the meter's reading time, from the monitor's block
+       runs. The sequencer is not built yet.
    * - 5
      - The band-coverage budget can close at a value that fails the mismatch
        row.

@@ -14,3 +14,18 @@ The first starved ring (stage current twice a 65 fF switched-capacitor reference
 
 ## Ring stayed in its common-mode state after the supply ramp
 With the LO at rest, the ring came up from the supply ramp with r_k equal to r_(k+4) and stayed there for the whole 110 ns. A deck started symmetrically has no differential component to grow, so the start-up bench now adds the 25 ohm legs' thermal noise as seeded gaussian steps. Even then the differential mode grew with a time constant of about 40 ns, because the always-on current that biases the ring at rest was only a few microamperes. Fix: the always-on device five times wider (1.5 um at 6 um), which gives 41 ns from the ramp at tt.
+
+## Monitor read the skewed phase far off
+The first monitor (transmission-gate muxes, restoring buffers, an XNOR and one driver into 3.5 kOhm and 1 pF) read 7.06 degrees of error on the block deck at tt. Its readings fitted V proportional to (spacing - 27 degrees), because each XOR pulse came out about 87 ps narrow, and the normalisation magnified lo3's deviation. Its 10.5 ns averager also needed 60 LO cycles to settle within 0.2%. Fix: two gap trains, one from the rising and one from the falling edges, each into its own 3.5 kOhm rsil, so a width lost on one edge is not lost from the sum, and a 0.25 pF averager capacitor beside the pad.
+
+## Select lines moved the reading by pair
+With 0.3/0.6 um select inverters the gap monitor read 0.56 degree off at tt. The lo edges bounced select_bar through the pass gates' pMOS and moved the mux delay by 2 to 3 ps, by pair, at ss_cold. Fix: 2/4 um select inverters, after which the shift is under 0.5 ps.
+
+## Runt gaps at ss_cold
+Taking the complement one inverter after the true signal narrowed one gap by about 60 ps, so in a 41 degree gap the gap gate never reached the rail (pulse-width gain 1.2 to 1.3). Fix: the complement through a pass gate of the inverter's delay, and two equal sharpening inverters on each path.
+
+## Common pulse offset spread with corner
+The driver rose much more slowly than it fell at ss_cold (45 ps against 18 ps), so the common pulse offset ran from about -3 degrees at ss_cold to +3 at ff_hot. A common offset c scales every deviation by 360/(360 + 8c), so the normalisation cancels it only in part. Fix, in part: weak pMOS in both the gap gate and the driver, which track each other. The block deck leaves 0.32 to 0.33 degree at the corners.
+
+## Monitor read the loaded phase late
+On the whole circuit at 600 MHz and tt the readout bench gave 1.48 degrees against 0.5. The pairs that share lo3 read it about 6.5 ps late once the bench capacitor slows its edge (pair 2 read 47.15 degrees against 45.67, pair 3 39.30 against 40.68), because the mux node's 10 to 90% edge, about 110 ps at ss_cold, makes its delay depend on the lo edge rate. The block deck did not show it, since it skews lo3 by source timing. Open: a faster mux node, for example each 8:1 mux split into two 4-input halves.
