@@ -1,7 +1,8 @@
-"""CPU time of every bench in a signoff output folder, from the runs' own logs.
+"""Run time of every bench in a signoff output folder, from the runs' own logs.
 
-Decks log ngspice's transient analysis time (rusage trantime), and command benches
-print their children's CPU seconds as a figure ending in _cpu_s.
+Decks log ngspice's transient analysis time (rusage trantime), which is elapsed time
+and so grows with the machine's load. Command benches print their children's CPU
+seconds as a figure ending in _cpu_s.
 """
 
 import re
@@ -43,9 +44,9 @@ def main(argv):
     if not runs:
         sys.exit(f"no run logs under {spec}")
 
-    print(f"{'bench':<14}{'runs':>6}{'cpu min':>10}  note")
+    print(f"{'bench':<14}{'runs':>6}{'minutes':>10}  note")
     for bench in sorted(runs):
-        note = f"{missing[bench]} runs logged no cpu time" if missing[bench] else ""
+        note = f"{missing[bench]} runs logged no time" if missing[bench] else ""
         print(f"{bench:<14}{runs[bench]:>6}{totals[bench] / 60:>10.1f}  {note}")
     print(f"{'total':<14}{sum(runs.values()):>6}{sum(totals.values()) / 60:>10.1f}")
 

@@ -34,16 +34,37 @@ The step settings follow the architecture's halving rule. Halving reltol, step a
 
 The LO chain is not yet designed for the corners or for 862 MHz. doc/failures.md keeps the failures met so far, and doc/design_review.rst the review findings and the band-coverage record.
 
+### Every corner
+
+A clean-clone run of .ci/run at commit 25f2170 (8 cores shared with other simulations, 38 minutes, 170 CPU-minutes in all) ended SIGNOFF OPEN, with every miss listed in signoff/pending. Its figures, all from the schematic:
+
+| Row | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| HRR3 and HRR5 at 600 MHz, at least 30 dB | 38.26 and 39.28 dB | no lock, no figure | 28.62 and 30.32 dB |
+| phase error at 470 MHz, at most 1.0 (tt) and 2.0 degrees | 1.53 | no lock | 19.44 |
+| phase error at 862 MHz | locked at a third of flo, no figure | no lock | 2.14 |
+| duty at 470 and 862 MHz, 48.5 to 51.5% | 48.93 to 49.30 (470 MHz) | no figure | 49.58 to 50.62 |
+| settling, at most 60 cycles | 14 (470 MHz) | no figure | 17 and 15 |
+| power at 862 MHz, at most 10 mW at tt | no figure (5.54 mW at 470 MHz) | no figure | 10.73 mW |
+| readout at 862 MHz, at most 0.5 degree | no lock | no lock | 1.00 degree |
+| input buffer phase margin, at least 60 degrees | 85.5 | 90.9 | 84.0 |
+| start-up, at most 100 ns | 5.97 ns (band 3, start 1); three runs passed the 8-minute limit | the corrector never swings | 29.3 to 29.5 ns from the ramp, 3.15 ns from the latched state |
+| phase error under mismatch, ss_cold, 862 MHz | | no sample locks | |
+
+The start-up runs at tt ran past their 8-minute limit because the readout's 24 processes and other simulations shared the cores with them, so they gave no figure. That limit is too tight for a loaded machine.
+
 ### CPU time
 
-The architecture's budget for the whole signoff run is 180 CPU-minutes, so that CI finishes on a 2-core machine. Decks log ngspice's transient analysis time and command benches print their CPU seconds, and `python3 benches/cpu_report.py build/signoff/gasket_octet/spec` sums them for each bench after a run.
+The architecture's budget for the whole signoff run is 180 CPU-minutes, so that CI finishes on a 2-core machine. Decks log ngspice's transient analysis time, which is elapsed time, and command benches print their CPU seconds. `python3 benches/cpu_report.py build/signoff/gasket_octet/spec` sums both for each bench after a run.
 
-| Bench | Runs | CPU, minutes | Plan | Source |
+| Bench | Runs | Minutes | Plan, CPU-minutes | Source |
 |---|---|---|---|---|
-| lo | 6, and 30 mismatch samples | 2.8 for a 600 MHz run at tt (4.8 with reltol, step and maxstep halved) | 16, and 55 | make halving-record |
-| hrr | 9 tone runs | 8.1 for the three tone runs at tt | 32 | hrr run at tt |
-| readout | 24 pair runs | about 2.3 for a pair run at 600 MHz | 38 | readout run at 600 MHz |
+| lo | 6, and 30 mismatch samples | 2.8 of analysis time for a 600 MHz run at tt (4.8 with reltol, step and maxstep halved) | 16, and 55 | make halving-record |
+| hrr | 9 tone runs | 8.1 of CPU for the three tone runs at tt | 32 | hrr run at tt |
+| readout | 24 pair runs | about 2.3 of CPU for a pair run at 600 MHz | 38 | readout run at 600 MHz |
 | inbuf_loop | 3 | under 0.1 | | inbuf_loop run at tt |
+
+In the clean-clone run above the whole run took 170 CPU-minutes as measured by time, within the 180 of the budget, on 8 cores shared with other simulations. Per bench, the run logs give 22.9 CPU-minutes for hrr (two corners, ss_cold stopped at its measurement) and 18.7 for readout (one corner, the other two stopped at the lock test), from the commands' own CPU counts. For the decks they give ngspice's transient analysis time, which is elapsed time and grows with the machine's load: 161.7 minutes for lo (36 runs, 131 to 650 s a run) and 33.1 for startup (9 of 12 runs). Runs that failed before printing a time are not in those sums.
 
 ## Tools
 
