@@ -10,6 +10,9 @@ import sys
 import common
 from band import choose_band
 
+sys.path.insert(0, str(common.ROOT))
+from measure.waveform import read_waveform, time_mean  # noqa: E402
+
 FLO = 600e6
 OFFSET = 10e6
 HARMONICS = (1, 3, 5)
@@ -22,7 +25,9 @@ FIGURES = ("hrr3_db", "hrr5_db", "hrr_min_db")
 VECTORS = {"bb": "v(bb_p)-v(bb_n)"}
 VECTORS.update({f"lo{k}": f"v(xdut.lo{k})" for k in range(8)})
 VECTORS["lo_src"] = "v(lo_sp)-v(lo_sn)"
-SAVES = ".save v(bb_p) v(bb_n) v(lo_sp) v(lo_sn) " + " ".join(f"v(xdut.lo{k})" for k in range(8)) + "\n"
+VECTORS["ctrl"] = "v(xdut.xringbias.ctrl)"
+SAVES = (".save v(bb_p) v(bb_n) v(lo_sp) v(lo_sn) v(xdut.xringbias.ctrl) "
+         + " ".join(f"v(xdut.lo{k})" for k in range(8)) + "\n")
 
 
 def arguments():
@@ -53,6 +58,12 @@ def scaled_netlist(env, cb_scale, unit_scale):
     path = env["dir"] / "cells_scaled.spice"
     path.write_text(text[:header.start()] + line + text[header.end():])
     return str(path)
+
+
+def control_voltage(path):
+    """Mean of the tracking loop's integrator over the DFT window of the fundamental run."""
+    record = read_waveform(path)
+    return time_mean(record, "ctrl", record.end - 1 / OFFSET, record.end)
 
 
 def main():
@@ -91,6 +102,7 @@ def main():
 
     sys.stdout.write(result.stdout)
     print(f"band = {band}")
+    print(f"ctrl_v = {control_voltage(files[0]):.4f}")
     if options.cb_scale != 1 or options.unit_scale != 1:
         print(f"cb_scale = {options.cb_scale:g}")
         print(f"unit_scale = {options.unit_scale:g}")

@@ -47,7 +47,7 @@ xdut lo_p lo_n band0 band1 rf bb_p bb_n sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 
 .csparam tstop={tstop}
 .csparam measured={16/flo}
 .tran {step} {tstop} 0 {step}
-.save v(lo_sp) v(lo_sn) i(vsup) v(bandinfo)
+.save v(lo_sp) v(lo_sn) i(vsup) v(bandinfo) v(xdut.xringbias.ctrl)
 + v(xdut.lo0) v(xdut.lo1) v(xdut.lo2) v(xdut.lo3) v(xdut.lo4) v(xdut.lo5) v(xdut.lo6) v(xdut.lo7)
 + v(xdut.xlobuf.q0) v(xdut.xlobuf.q1) v(xdut.xlobuf.q2) v(xdut.xlobuf.q3)
 + v(xdut.xlobuf.q4) v(xdut.xlobuf.q5) v(xdut.xlobuf.q6) v(xdut.xlobuf.q7)
@@ -76,8 +76,10 @@ let lo_src = v(lo_sp) - v(lo_sn)
 let isup = -i(vsup)
 wrdata lo.txt lo0 lo1 lo2 lo3 lo4 lo5 lo6 lo7 q0 q1 q2 q3 q4 q5 q6 q7 lo_src isup
 let from = tstop - measured
+meas tran ctrl_mean avg v(xdut.xringbias.ctrl) from=$&from to=$&tstop
 let bandnow = v(bandinfo)[0]
 echo "band = $&bandnow"
+echo "ctrl_v = $&ctrl_mean"
 rusage trantime
 .endc
 .end

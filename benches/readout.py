@@ -9,6 +9,9 @@ import sys
 import common
 from band import choose_band
 
+sys.path.insert(0, str(common.ROOT))
+from measure.waveform import read_waveform, time_mean  # noqa: E402
+
 FLO = float(os.environ.get("SIGNOFF_FLO", 862e6))
 T_LO = 2e-9
 T_SELECT = 2e-9
@@ -25,13 +28,13 @@ SKEW_CAPACITANCE = "15f"
 
 
 def vectors(pair):
-    columns = {"mon_out": "v(mon_out)", "sel": f"v(sel{pair})"}
+    columns = {"mon_out": "v(mon_out)", "sel": f"v(sel{pair})", "ctrl": "v(xdut.xringbias.ctrl)"}
     columns.update({f"lo{k}": f"v(xdut.lo{k})" for k in range(8)})
     return columns
 
 
 def body(pair, band, vdd):
-    saves = " ".join(["v(mon_out)", f"v(sel{pair})"] + [f"v(xdut.lo{k})" for k in range(8)])
+    saves = " ".join(["v(mon_out)", f"v(sel{pair})", "v(xdut.xringbias.ctrl)"] + [f"v(xdut.lo{k})" for k in range(8)])
     return (common.whole_circuit(FLO, band, vdd, T_LO, select=pair, t_select=T_SELECT)
             + f"cskew xdut.lo3 0 {SKEW_CAPACITANCE}\n"
             + f".save {saves}\n")
@@ -68,6 +71,8 @@ def main():
 
     sys.stdout.write(result.stdout)
     print(f"band = {band}")
+    record = read_waveform(files[0])
+    print(f"ctrl_v = {time_mean(record, 'ctrl', record.end - 20 / FLO, record.end):.4f}")
     print(f"readout_cpu_s = {cpu:.1f}")
 
 

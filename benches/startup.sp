@@ -1,5 +1,6 @@
 gasket-octet start-up bench
 .param band=0 start=0
+.csparam band={band}
 
 * supply ramps over 10 ns (start 0) or is full from the latched state (start 1)
 vsup vdd_source 0 pwl(0 {vdd*start} 10n {vdd})
@@ -17,7 +18,8 @@ vband1 band1 0 {vdd*floor(band/2)}
 
 xinbuf_p lo_p inj_p vdd 0 inbuf
 xinbuf_n lo_n inj_n vdd 0 inbuf
-xring inj_p inj_n band0 band1 r0 r1 r2 r3 r4 r5 r6 r7 vdd 0 ring
+xringbias inj_p inj_n band0 band1 r0 r1 r2 r3 r4 r5 r6 r7 pbias nbias vdd 0 ringbias
+xring inj_p inj_n pbias nbias r0 r1 r2 r3 r4 r5 r6 r7 vdd 0 ring
 xcorrector r0 r1 r2 r3 r4 r5 r6 r7 c0 c1 c2 c3 c4 c5 c6 c7 vdd 0 corrector
 xlobuf c0 c1 c2 c3 c4 c5 c6 c7 lo0 lo1 lo2 lo3 lo4 lo5 lo6 lo7 vdd 0 lobuf
 clo0 lo0 0 30f
@@ -36,7 +38,7 @@ clo7 lo7 0 30f
 + v(c1)={start*vdd} v(c3)={start*vdd} v(c5)={start*vdd} v(c7)={start*vdd}
 
 .tran 10p 120n 0 10p
-.save v(r0) v(r1) v(r2) v(r3) v(r4) v(r5) v(r6) v(r7)
+.save v(xringbias.ctrl) v(r0) v(r1) v(r2) v(r3) v(r4) v(r5) v(r6) v(r7)
 + v(c0) v(c1) v(c2) v(c3) v(c4) v(c5) v(c6) v(c7)
 + v(xinbuf_p.gate) v(xinbuf_n.gate)
 .control
@@ -47,6 +49,10 @@ run
 let gate_p = v(xinbuf_p.gate)
 let gate_n = v(xinbuf_n.gate)
 wrdata startup.txt r0 r1 r2 r3 r4 r5 r6 r7 c0 c1 c2 c3 c4 c5 c6 c7 gate_p gate_n
+meas tran ctrl_mean avg v(xringbias.ctrl) from=110n to=120n
+let band_now = band
+echo "band = $&band_now"
+echo "ctrl_v = $&ctrl_mean"
 rusage trantime
 .endc
 .end

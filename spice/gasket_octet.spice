@@ -2,7 +2,8 @@
 
 xinbuf_p lo_p inj_p vdd vss inbuf
 xinbuf_n lo_n inj_n vdd vss inbuf
-xring inj_p inj_n band0 band1 r0 r1 r2 r3 r4 r5 r6 r7 vdd vss ring
+xringbias inj_p inj_n band0 band1 r0 r1 r2 r3 r4 r5 r6 r7 pbias nbias vdd vss ringbias
+xring inj_p inj_n pbias nbias r0 r1 r2 r3 r4 r5 r6 r7 vdd vss ring
 xcorrector r0 r1 r2 r3 r4 r5 r6 r7 c0 c1 c2 c3 c4 c5 c6 c7 vdd vss corrector
 xlobuf c0 c1 c2 c3 c4 c5 c6 c7 lo0 lo1 lo2 lo3 lo4 lo5 lo6 lo7 vdd vss lobuf
 xmixer rf lo0 lo1 lo2 lo3 lo4 lo5 lo6 lo7 bb_p bb_n vss mixer
@@ -12,6 +13,9 @@ xmonitor lo0 lo1 lo2 lo3 lo4 lo5 lo6 lo7 sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7
 * injection, 100 um each to the ring's stage 0 and bias
 cw_inj_p inj_p vss 10f
 cw_inj_n inj_n vss 10f
+* stage bias, 200 um from ringbias along the ring's four stages
+cw_pbias pbias vss 20f
+cw_nbias nbias vss 20f
 * ring phases, 40 um from ring to corrector
 cw_r0 r0 vss 4f
 cw_r1 r1 vss 4f

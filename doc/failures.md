@@ -4,7 +4,13 @@
 The first corrector (set A 4/8 um at 0.4 um, set C 1/2 um) held c0 to c2 low and c4 to c6 high while the ring oscillated rail to rail. Set A's network has a loop gain of about 1.4 for a static one-turn pattern, and a weak set C could not drag it round. A stronger set B did not help, because it reinforces that pattern. Fix: set C raised to 1.5/3 um and set A shortened to 0.26 um, so that the corrector follows an exact drive at 862 MHz. The start-up bench now requires the corrector outputs to swing.
 
 ## Corrector lost at ss_cold and 862 MHz
-Driven alone at ss_cold and 862 MHz, the chosen corrector does not follow even an exact eight-phase drive. Its nodes are too slow there. Open.
+Driven alone at ss_cold and 862 MHz, the first corrector did not follow even an exact eight-phase drive, because set A (8/4 um at 0.26 um) and set B outweighed a 3/1.5 um set C and the c_k nodes were too slow. Fix: set C in two halves of 6.4/5 um at 0.2 um, set A's nMOS in two halves of 4.4 um at 0.39 um against a 1 um pMOS, set B 2/0.6 um at 0.26 um. Alone on the drive bench it follows at ss_cold up to 1 GHz and passes 0.38 to 0.45 of the ring's pattern at 862 MHz.
+
+## Asymmetric set A narrowed the LO pulses
+With set A pulling down far harder than it pulls up, each c_k rises only when set A releases it, so the corrector centres its pulses but narrows them. The LO buffers, whose latches were 0.3 of the first stage, passed that on: 43.8 to 46.5% duty on the drive bench, 44.7 to 47.8% on the whole circuit. Fix: the LO buffers' cross latches at 0.65 of the first stage (1.3/0.65 um), so each pair switches on the rising edges of its two inputs. The drive bench then gives 49.5 to 50.7%.
+
+## Heavy set C slowed the ring
+Set C at 0.26 um with 13.3 um of gate per node loads each ring node about six times as much as the first corrector did. With it the tracking loop ran out of range at tt and 862 MHz (ctrl at its fast end, 2.7 degrees) and the ring did not lock at ss_cold and 862 MHz. Set C at 0.13 um cut the load but raised each phase's mismatch sigma from 0.15 to 0.52 degree at ss_cold (24 samples on the drive bench). Fix, in part: set C at 0.2 um, 0.18 degree of sigma. The ring still runs out of range at ss_cold and 862 MHz (see below).
 
 ## Plain ring too far off over the corners
 Band 1 of the plain ring ran at 1.02 GHz at ss_cold and 2.25 GHz at ff_hot, and some band and corner points did not start from a kick. Fix: the LO-tracking switched-capacitor bias of the plan.
@@ -29,3 +35,9 @@ The driver rose much more slowly than it fell at ss_cold (45 ps against 18 ps), 
 
 ## Monitor read the loaded phase late
 On the whole circuit at 600 MHz and tt the readout bench gave 1.48 degrees against 0.5. The pairs that share lo3 read it about 6.5 ps late once the bench capacitor slows its edge (pair 2 read 47.15 degrees against 45.67, pair 3 39.30 against 40.68), because the mux node's 10 to 90% edge, about 110 ps at ss_cold, makes its delay depend on the lo edge rate. The block deck did not show it, since it skews lo3 by source timing. Open: a faster mux node, for example each 8:1 mux split into two 4-input halves.
+
+## Tracking loop's bias settled over 40 cycles
+The common-gate bias nref carries 0.15 of I_ref into about 1 pF of gate (the start-current sink at 40/2 um, the guard's sink and its diode), so it rose over about 40 LO cycles. Until it did, the dump node sat as low as -0.2 V and the reference current crept, and lo0 drifted 0.39 degree over the lock test's last 32 cycles at tt and 862 MHz. Fix: those three devices at 0.5 um with their ratios kept, about six times less gate area. The tracking loop then settles in 25 to 31 cycles.
+
+## Ring out of range at ss_cold and 862 MHz
+At ss_cold and 862 MHz the loop drives ctrl to its fast end and the ring locks with a large pattern (17.4 degrees of phase error). More reference current does not fix it: band 3's capacitance raised 1.43 times still left 13.8 degrees, because the ring's fully-on delay, not its current, is the limit at 1.08 V and -40 C. Wider heads and feet at the same current gave the ring the range but left the loop too slow to pass the lock test at tt. Open: the fully-on stage must be about three times faster than 45 degrees there.
