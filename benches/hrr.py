@@ -16,10 +16,10 @@ from measure.waveform import read_waveform, time_mean  # noqa: E402
 FLO = 600e6
 OFFSET = 10e6
 HARMONICS = (1, 3, 5)
-# the lo starts once the supply ramp is over, and the run leaves 60 lo cycles for lock
+# the lo starts once the supply ramp is over, and the run leaves 80 lo cycles for lock
 # and the lock test ahead of one baseband period
 T_LO = 4e-9
-T_STOP = T_LO + 60 / FLO + 1 / OFFSET
+T_STOP = T_LO + 80 / FLO + 1 / OFFSET
 FIGURES = ("hrr3_db", "hrr5_db", "hrr_min_db")
 
 VECTORS = {"bb": "v(bb_p)-v(bb_n)"}

@@ -37,7 +37,9 @@ clo7 lo7 0 30f
 + v(c0)=0 v(c2)=0 v(c4)=0 v(c6)=0
 + v(c1)={start*vdd} v(c3)={start*vdd} v(c5)={start*vdd} v(c7)={start*vdd}
 
-.tran 10p 120n 0 10p
+* 20 ps step and maxstep, kept by the halving runs in doc/runs/halving_startup.txt
+.param step=20p
+.tran {step} 120n 0 {step}
 .save v(xringbias.ctrl) v(r0) v(r1) v(r2) v(r3) v(r4) v(r5) v(r6) v(r7)
 + v(c0) v(c1) v(c2) v(c3) v(c4) v(c5) v(c6) v(c7)
 + v(xinbuf_p.gate) v(xinbuf_n.gate)

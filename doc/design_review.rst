@@ -90,6 +90,57 @@ Findings of the plan
        processes.
      - CPU time of each bench is reported with each landing.
 
+Findings of the tracking loop's review
+--------------------------------------
+
+The plan gave the ring a tracking loop after the first cut, and that change
+was reviewed in the same way.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 10 26 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, status
+   * - F11
+     - The delay comparison is also nulled when the ring runs free or in a
+       fractional lock.
+     - no lock after a start from rest
+     - A frequency guard in ringbias: r1 sampled at each rising inj_p edge,
+       and a low sample sinks ctrl toward the fast end at twice the pump
+       current. A leak holds ctrl at the fast end while the LO is at rest.
+     - LO core record from each end of ctrl (below), and the lock test in
+       every lo, hrr and readout run.
+   * - F12
+     - A band chosen by frequency leaves the needed stage current 2.1 times
+       apart between ss_cold and ff_hot, beyond a narrow trim.
+     - blocks the phase rows at ss_cold
+     - A wide trim: a base of 0.34 I_ref and a weak-inversion pair that
+       steers up to 1.6 I_ref more into the stage diode, with the guard as
+       the frequency detector.
+     - ctrl_v printed by every run. It sits near mid-range at tt and ff_hot
+       over the band, but at ss_cold and 862 MHz the trim runs out at its
+       fast end (open, see the failure notes).
+   * - F13
+     - A slow loop drifts through the lock test, and the lo bench never
+       started ctrl at an end.
+     - no figures at the corners, false settling passes
+     - Pump tails mirrored from the stage diode, a 0.3 pF integrator, and a
+       reference bias that settles in a few cycles. The LO core record
+       starts ctrl from each end.
+     - track_step at every corner (the project's own rows), settling in every
+       lo run, and the LO core record.
+   * - F14
+     - The plan's runs cost far more CPU time than CI allows.
+     - breaks CI's time limit on two cores
+     - Gear at reltol 1e-3 and a 10 ps maxstep, cycle-count records, concurrent
+       pair and tone runs.
+     - The CPU time of each bench in the README. The whole run is still over
+       its 180 CPU-minutes (open).
+
 Band coverage
 -------------
 
@@ -178,3 +229,95 @@ Cases of the second reading
        row.
      - The budget's closing rule at ss_cold and 862 MHz is a residual of 0.5
        degree or less. The plain ring was far from either rule.
+
+LO core record
+--------------
+
+``make lo-core-record`` runs the LO core on the schematic at tt, ss_cold and
+ff_hot and at 470, 600 and 862 MHz, outside CI. Its output is committed in
+doc/runs/lo_core_corrector.txt, doc/runs/lo_core_open.txt and
+doc/runs/lo_core_closed.txt. The corrector alone (benches/corrector_drive.sp)
+is driven through 1 kOhm sources with 20 ps edges, by an exact eight-phase
+pattern and by [e, e, e, -3e] with e = 3 degrees, and loaded by the LO
+buffers. It follows the exact pattern at every point, within 0.001 degree.
+The LO core (benches/lo_core.sp: input buffers, ringbias, ring, corrector and
+LO buffers, with 30 fF on every LO buffer output) runs 80 LO cycles with ctrl
+held at 0.3 V by a bench source (open loop), and with the loop closed from ctrl
+set to 0.1 V and to 0.5 V by .ic (the fast and slow ends of the trim). e is the
+ring's pattern, and the phase error is the worst pulse-centre spacing error
+of lo0 to lo7 over the last 16 cycles, in degrees.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - LO, MHz
+     - Corrector transfer
+     - Open loop, e and phase error
+     - Closed from 0.1 V, e, phase error and ctrl_v
+     - Closed from 0.5 V, e and phase error
+   * - tt
+     - 470
+     - 0.35
+     - 0.55, 1.24
+     - 0.02, 0.37, 0.298 V
+     - 0.02, 0.37
+   * - tt
+     - 600
+     - 0.36
+     - -5.99, 16.14
+     - -0.11, 0.25, 0.341 V
+     - -0.11, 0.25 (drift 0.15)
+   * - tt
+     - 862
+     - 0.39
+     - -0.44, 0.57
+     - 0.10, 0.92, 0.307 V
+     - 0.10, 0.92
+   * - ss_cold
+     - 470
+     - 0.34
+     - 0.23, 1.10
+     - 0.25, 1.08, 0.300 V
+     - 0.25, 1.08 (drift 0.12)
+   * - ss_cold
+     - 600
+     - 0.35
+     - -0.50, 1.04
+     - -0.18, 0.30, 0.303 V (drift 1.03)
+     - -0.19, 0.31 (drift 1.30)
+   * - ss_cold
+     - 862
+     - 0.38
+     - no 1:1 lock
+     - 6.54, 14.79, 0.000 V
+     - 6.54, 14.79
+   * - ff_hot
+     - 470
+     - 0.98
+     - 3.59, 3.88
+     - -0.25, 1.43, 0.282 V
+     - no lock in 80 cycles
+   * - ff_hot
+     - 600
+     - 0.51
+     - -5.90, 8.50
+     - -0.37, 1.24, 0.335 V
+     - -0.37, 1.25 (drift 0.28)
+   * - ff_hot
+     - 862
+     - 0.45
+     - -3.92, 6.19
+     - -0.17, 0.43, 0.336 V
+     - -0.17, 0.43 (drift 0.16)
+
+A drift is lo0's drift in degrees over the last 32 cycles, given where it
+exceeds the lock test's 0.1 degree. The open loop leaves patterns of up to 6
+degrees, and the loop brings e within 0.37 degree wherever the trim has range,
+so the tracking loop stays. The record also shows what is still open. At
+ss_cold and 862 MHz the trim runs out at its fast end. At ss_cold and 600 MHz
+the loop has not settled after 80 cycles. From the slow end at ff_hot and 470
+MHz the ring is not yet locked 1:1 after 80 cycles, so the frequency guard is
+too weak there. The residual e moves with corner (0.25 degree at ss_cold,
+-0.25 to -0.37 at ff_hot), and the corrector passes almost all of the pattern
+at ff_hot and 470 MHz, which leaves 1.43 degrees there.

@@ -82,7 +82,7 @@ xtfoff vdd dd stf vss sg13_lv_nmos w=1u l=0.13u
 * identical mirrors average both sides, so that up and down switch alike;
 * the down side turns once more to sink from ctrl
 xmu mu mu vdd vdd sg13_lv_pmos w=2u l=1u
-xmuo ctrl mu vdd vdd sg13_lv_pmos w=2.07u l=1u $ 3.5% up, nulls the xors' measured offset
+xmuo ctrl mu vdd vdd sg13_lv_pmos w=2u l=1u
 xmd md md vdd vdd sg13_lv_pmos w=2u l=1u
 xmdo nd md vdd vdd sg13_lv_pmos w=2u l=1u
 xnd1 nd nd vss vss sg13_lv_nmos w=2u l=2u $ long, ctrl and nd differ by up to 0.1 v

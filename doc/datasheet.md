@@ -1,6 +1,6 @@
 # gasket-octet datasheet
 
-gasket-octet generates eight LO phases, 45 degrees apart, directly from a master LO at the RF frequency (470 to 862 MHz), and drives an I-path harmonic-rejection mixer with them. A four-stage differential ring is injection-locked by the master LO through two input buffers. Its stages are current-starved from a switched-capacitor bias clocked by the LO itself, so that the ring's free-running frequency follows the LO. A 32-inverter phase corrector, LO buffers with weak latches and a mixer of three switching cells weighted 5:7:5 follow. A test monitor gives a production tester the phase spacings on one analog pin. The figures below are from the schematic at the typical corner unless a row says otherwise. The README names the run that made them.
+gasket-octet generates eight LO phases, 45 degrees apart, directly from a master LO at the RF frequency (470 to 862 MHz), and drives an I-path harmonic-rejection mixer with them. A four-stage differential ring is injection-locked by the master LO through two input buffers. Its stages are current-starved from a switched-capacitor bias clocked by the LO itself, so that the ring's free-running frequency follows the LO, and a tracking loop trims the stage current until the injected stage and the opposite free stage have equal delay. A 32-inverter phase corrector, LO buffers with cross latches and a mixer of three switching cells weighted 5:7:5 follow. A test monitor gives a production tester the phase spacings on one analog pin. The figures below are from the schematic at the typical corner unless a row says otherwise. The README names the run that made them.
 
 ## Pins
 
@@ -20,7 +20,7 @@ The block is not drawn yet. Its cap_cmim plates alone cover 0.031 mm², summed f
 
 ## Band pins
 
-The band trims the switched capacitance of the ring's bias by 1.0, 1.3, 1.6 and 1.9 times. Because the bias tracks the LO, the band depends on the LO frequency alone and not on corner or temperature. The benches choose it from this table and print it with every figure.
+The band scales the switched capacitance of the ring's bias by 1.0, 1.21, 1.42 and 1.64 times. The reference current then follows the LO frequency, and the tracking loop trims what the band leaves at each corner, so the band depends on the LO frequency alone and not on corner or temperature. The benches choose it from this table and print it with every figure.
 
 | LO frequency | band1 | band0 | band |
 |---|---|---|---|
@@ -29,7 +29,15 @@ The band trims the switched capacitance of the ring's bias by 1.0, 1.3, 1.6 and 
 | 565 to 690 MHz | 1 | 0 | 2 |
 | 690 MHz and above | 1 | 1 | 3 |
 
-The table was set from runs at the typical corner. The ring does not yet reach 862 MHz (see the design failures), so the top band is still open.
+The loop's integrator voltage ctrl_v shows how much of the trim each corner uses. The trim pair is centred on its reference (0.28 V at tt) and steers its whole tail within about 0.1 V either side, lower ctrl giving more stage current. The values below are from the LO core record (make lo-core-record, schematic, loop closed from ctrl at 0.1 V, doc/runs/lo_core_closed.txt).
+
+| LO frequency | band | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| 470 MHz | 0 | 0.298 V | 0.300 V | 0.282 V |
+| 600 MHz | 2 | 0.341 V | 0.303 V | 0.335 V |
+| 862 MHz | 3 | 0.307 V | 0.000 V, trim at its end | 0.336 V |
+
+At ss_cold and 862 MHz the trim is exhausted and the ring keeps a large phase pattern, which is open (see the README).
 
 ## Tester procedure
 

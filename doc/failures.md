@@ -16,7 +16,7 @@ Set C at 0.26 um with 13.3 um of gate per node loads each ring node about six ti
 Band 1 of the plain ring ran at 1.02 GHz at ss_cold and 2.25 GHz at ff_hot, and some band and corner points did not start from a kick. Fix: the LO-tracking switched-capacitor bias of the plan.
 
 ## Tracking ring delay-limited at 862 MHz
-The first starved ring (stage current twice a 65 fF switched-capacitor reference, 20 fF cap_cmim a node) kept its stage delay near 190 ps however much current the band trim gave it, so it could not reach 45 degrees a stage at 862 MHz. Twice-wider stages no longer starved at all (the delay stayed near 110 ps from 470 to 862 MHz). Fix at the typical corner from 470 to 690 MHz: the first ring with band trims of 1.3 and 1.6 times. Open at 862 MHz.
+The first starved ring (stage current twice a 65 fF switched-capacitor reference, 20 fF cap_cmim a node) kept its stage delay near 190 ps however much current the band trim gave it, so it could not reach 45 degrees a stage at 862 MHz. Twice-wider stages no longer starved at all (the delay stayed near 110 ps from 470 to 862 MHz). Fix: the ring's bias split into ringbias, with stage heads and feet mirrored eight times from a diode that the switched-capacitor reference and the tracking loop's trim feed, and stage inverters that are not starved by their own size (7/2.33 um). The ring now locks at 862 MHz at tt and ff_hot with ctrl inside its range. ss_cold is still open (see below).
 
 ## Ring stayed in its common-mode state after the supply ramp
 With the LO at rest, the ring came up from the supply ramp with r_k equal to r_(k+4) and stayed there for the whole 110 ns. A deck started symmetrically has no differential component to grow, so the start-up bench now adds the 25 ohm legs' thermal noise as seeded gaussian steps. Even then the differential mode grew with a time constant of about 40 ns, because the always-on current that biases the ring at rest was only a few microamperes. Fix: the always-on device five times wider (1.5 um at 6 um), which gives 41 ns from the ramp at tt.
@@ -39,5 +39,15 @@ On the whole circuit at 600 MHz and tt the readout bench gave 1.48 degrees again
 ## Tracking loop's bias settled over 40 cycles
 The common-gate bias nref carries 0.15 of I_ref into about 1 pF of gate (the start-current sink at 40/2 um, the guard's sink and its diode), so it rose over about 40 LO cycles. Until it did, the dump node sat as low as -0.2 V and the reference current crept, and lo0 drifted 0.39 degree over the lock test's last 32 cycles at tt and 862 MHz. Fix: those three devices at 0.5 um with their ratios kept, about six times less gate area. The tracking loop then settles in 25 to 31 cycles.
 
+## Loop offset from the pump's trimmed mirror
+The up mirror that drives ctrl had been made 3.5% wider than the down path, to null an XOR offset measured on an earlier ring. With the present ring and corrector it left stage 0 1.36 degrees shorter than stage 2 at tt and 862 MHz (e = 0.35 degree), and 1.50 degrees of phase error. Fix: equal up and down mirrors. The LO core bench then gives e of 0.02 to 0.10 degree and 0.37 and 0.92 degree of phase error at tt (470 and 862 MHz), against 0.25 degree at ss_cold and -0.25 at ff_hot at 470 MHz, so the offset still moves with corner.
+
 ## Ring out of range at ss_cold and 862 MHz
-At ss_cold and 862 MHz the loop drives ctrl to its fast end and the ring locks with a large pattern (17.4 degrees of phase error). More reference current does not fix it: band 3's capacitance raised 1.43 times still left 13.8 degrees, because the ring's fully-on delay, not its current, is the limit at 1.08 V and -40 C. Wider heads and feet at the same current gave the ring the range but left the loop too slow to pass the lock test at tt. Open: the fully-on stage must be about three times faster than 45 degrees there.
+At ss_cold and 862 MHz the loop drives ctrl to its fast end and the ring locks with a large pattern (14.7 degrees of phase error on the whole circuit). The ring's fully-on stage is too slow there at 1.08 V and -40 C with the corrector's set C as its load. Four attempts, each a lo run at ss_cold and 862 MHz on the schematic:
+
+1. Band 3's switched capacitance 1.43 times larger, so that the trim's top current rises with it: 13.8 degrees, ctrl still at its fast end.
+2. Heads and feet twice as wide at the same current, with the bias diodes and pump tails scaled to match: the ring came into range only in part (ctrl 0.09 to 0.11 V) and had not settled after 80 cycles (5.6 degrees). The same at 0.13 um length: 8.1 degrees, ctrl at its end.
+3. Latch inverters at 3/1 um instead of 4/1.33 um: ctrl 0.23 V, in range, but the loop took about 110 cycles to settle, and at tt the stages then alternate in delay (1.72 degrees at 862 MHz), which the loop does not see because it compares stages 0 and 2 alone.
+4. Ring-path inverters 1.5 times wider in every stage: ctrl 0.29 V and settled by cycle 60, but the same alternation gave 1.91 and 2.18 degrees at tt (862 and 470 MHz).
+
+Open: a ring whose fully-on stage is about three times faster than 45 degrees at ss_cold and 862 MHz without unequal stage delays, for example a lighter set C driven through its own buffer, or a detector that also compares stages 1 and 3.
