@@ -25,8 +25,9 @@ Findings of the plan
      - Band coverage measured first (below). It did not close, so the ring is
        starved from an LO-tracking switched-capacitor bias, and the band pins
        trim its switched capacitance by a table of frequency alone.
-     - lo at 470 and 862 MHz at every corner. Open: the ring is delay-limited
-       at 862 MHz (see the failure notes).
+     - lo at 470 and 862 MHz at every corner. The plain-ring plan did not
+       close, so the ring got the tracking loop (F11 to F14). Open at ss_cold
+       and 862 MHz, where the trim runs out (see the failure notes).
    * - F2
      - A band table keyed by process hands a fast corner at low supply the
        wrong band with no error.
@@ -39,17 +40,19 @@ Findings of the plan
      - Shared RF node mixes baseband voltage at 2 f_LO back onto the channel.
      - blocks hrr3
      - R_on C_b of at least 2.5 ns on each side.
-     - hrr at tt: 38.3 dB. The recorded run at C_b/4 (make hrr-quarter-cb)
-       gave HRR3 40.7 dB at tt, so the mechanism did not show at R_on of
-       214 ohm, where the LO chain's phase pattern sets HRR. The rule stands.
+     - hrr at tt: HRR3 65.5 dB and HRR5 51.9 dB with the tracking loop. The
+       recorded run at C_b/4 (make hrr-quarter-cb) was made with the first
+       LO chain, whose phase pattern then set HRR (40.7 dB at tt), so the
+       mechanism did not show. The rule stands, and that record is still to
+       be repeated with the present chain.
    * - F4
      - Conductance dips at LO edges remix 3 LO and 5 LO through the 50 ohm
        source.
      - blocks hrr3 at ss_cold
      - 50 ohm G_on at most 0.3, gate edges 40 ps or faster at ss_cold.
      - hrr at ss_cold. The recorded run with four times the switch unit
-       (make hrr-wide-switch) gave no figure, because the LO chain does not
-       run at ss_cold and 600 MHz. Open with the corners.
+       (make hrr-wide-switch) gave no figure with the first LO chain, which
+       did not run at ss_cold. It is still to be repeated.
    * - F5
      - A model summing weighted conductances reads 55.5 dB where the circuit
        reads far less.

@@ -51,3 +51,9 @@ At ss_cold and 862 MHz the loop drives ctrl to its fast end and the ring locks w
 4. Ring-path inverters 1.5 times wider in every stage: ctrl 0.29 V and settled by cycle 60, but the same alternation gave 1.91 and 2.18 degrees at tt (862 and 470 MHz).
 
 Open: a ring whose fully-on stage is about three times faster than 45 degrees at ss_cold and 862 MHz without unequal stage delays, for example a lighter set C driven through its own buffer, or a detector that also compares stages 1 and 3.
+
+## Loop slow at ss_cold
+At ss_cold the slewing share of the stage delay is small, so the loop gain per cycle falls and the loop takes longer than the lock test allows at 600 MHz: lo0 still drifts 1.0 to 1.3 degrees over the last 32 of 80 cycles in the LO core record, and the hrr tone runs at ss_cold fail their lock test, so HRR3 and HRR5 have no figure there. At 470 MHz the same corner settles in 31 cycles. A trial hrr run at ss_cold with 120 cycles ahead of the DFT window instead of 80 still failed its lock test on the 5 LO tone run (0.105 degree of drift against 0.1), so the record was left at 80 cycles. Open, together with the ring's range at ss_cold and 862 MHz, since a ring whose fully-on stage is faster also raises the slewing share.
+
+## Slow end at ff_hot and 470 MHz
+Started from ctrl at 0.5 V, the slow end of the trim, the ring at ff_hot and 470 MHz was still not locked 1:1 after 80 cycles in the LO core record, although ctrl had reached its final value. The frequency guard sinks ctrl only while r1 is low at the rising inj_p edge, which a ring that slips slowly past the LO seldom shows. Open. The lo bench starts from the LO at rest with ctrl at its fast end, and its runs lock 1:1 at every corner and frequency.
