@@ -82,5 +82,6 @@ let move_mv = move * 1000
 echo "ctrl_move_mv = $&move_mv"
 echo "overshoot_pct = $&overshoot_pct"
 echo "recovery_cycles = $&recovery_cycles"
+rusage trantime
 .endc
 .end
