@@ -7,7 +7,7 @@ The first corrector (set A 4/8 um at 0.4 um, set C 1/2 um) held c0 to c2 low and
 Driven alone at ss_cold and 862 MHz, the first corrector did not follow even an exact eight-phase drive, because set A (8/4 um at 0.26 um) and set B outweighed a 3/1.5 um set C and the c_k nodes were too slow. Fix: set C in two halves of 6.4/5 um at 0.2 um, set A's nMOS in two halves of 4.4 um at 0.39 um against a 1 um pMOS, set B 2/0.6 um at 0.26 um. Alone on the drive bench it follows at ss_cold up to 1 GHz and passes 0.38 to 0.45 of the ring's pattern at 862 MHz.
 
 ## Asymmetric set A narrowed the LO pulses
-With set A pulling down far harder than it pulls up, each c_k rises only when set A releases it, so the corrector centres its pulses but narrows them. The LO buffers, whose latches were 0.3 of the first stage, passed that on: 43.8 to 46.5% duty on the drive bench, 44.7 to 47.8% on the whole circuit. Fix: the LO buffers' cross latches at 0.65 of the first stage (1.3/0.65 um), so each pair switches on the rising edges of its two inputs. The drive bench then gives 49.5 to 50.7%.
+With set A pulling down far harder than it pulls up, each c_k rises only when set A releases it, so the corrector centres its pulses but narrows them. The LO buffers, whose latches were 0.3 of the first stage, passed that on: 43.8 to 46.5% duty on the drive bench, 44.7 to 47.8% on the whole circuit. Fix: the LO buffers' cross latches at 0.65 of the first stage (1.3/0.65 um), so each pair switches on the rising edges of its two inputs. The drive bench then gave 49.5 to 50.7% (with set C at 0.13 um), and the whole circuit gives 50.1 to 50.9% wherever the ring is in range.
 
 ## Heavy set C slowed the ring
 Set C at 0.26 um with 13.3 um of gate per node loads each ring node about six times as much as the first corrector did. With it the tracking loop ran out of range at tt and 862 MHz (ctrl at its fast end, 2.7 degrees) and the ring did not lock at ss_cold and 862 MHz. Set C at 0.13 um cut the load but raised each phase's mismatch sigma from 0.15 to 0.52 degree at ss_cold (24 samples on the drive bench). Fix, in part: set C at 0.2 um, 0.18 degree of sigma. The ring still runs out of range at ss_cold and 862 MHz (see below).
@@ -46,7 +46,7 @@ The up mirror that drives ctrl had been made 3.5% wider than the down path, to n
 At ss_cold and 862 MHz the loop drives ctrl to its fast end and the ring locks with a large pattern (14.7 degrees of phase error on the whole circuit). The ring's fully-on stage is too slow there at 1.08 V and -40 C with the corrector's set C as its load. Four attempts, each a lo run at ss_cold and 862 MHz on the schematic:
 
 1. Band 3's switched capacitance 1.43 times larger, so that the trim's top current rises with it: 13.8 degrees, ctrl still at its fast end.
-2. Heads and feet twice as wide at the same current, with the bias diodes and pump tails scaled to match: the ring came into range only in part (ctrl 0.09 to 0.11 V) and had not settled after 80 cycles (5.6 degrees). The same at 0.13 um length: 8.1 degrees, ctrl at its end.
+2. Heads and feet twice as wide at the same current, with the bias diodes and pump tails scaled to match: the ring came into range only in part (ctrl 0.09 to 0.11 V) and had not settled after 80 cycles (5.6 degrees). The same at 0.13 um length: 8.1 degrees, ctrl near its end.
 3. Latch inverters at 3/1 um instead of 4/1.33 um: ctrl 0.23 V, in range, but the loop took about 110 cycles to settle, and at tt the stages then alternate in delay (1.72 degrees at 862 MHz), which the loop does not see because it compares stages 0 and 2 alone.
 4. Ring-path inverters 1.5 times wider in every stage: ctrl 0.29 V and settled by cycle 60, but the same alternation gave 1.91 and 2.18 degrees at tt (862 and 470 MHz).
 
