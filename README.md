@@ -15,7 +15,7 @@ Phase k is k·45°. The ring's stages are current-starved from ringbias. Its swi
 
 ## Results
 
-All figures come from the schematic (no block is drawn yet). The table is the `signoff run` of a clean-clone run of .ci/run at commit 41968e4 (43 minutes on 8 cores, with no other simulation running), which ended SIGNOFF OPEN with every miss listed in signoff/pending.
+All figures come from the schematic (no block is drawn yet). The table is the `signoff run` of a clean-clone run of .ci/run at commit cc46b2a (40 minutes on 8 cores, with no other simulation running), which ended SIGNOFF OPEN with every miss listed in signoff/pending. The run at commit 41968e4 gave the same figures.
 
 | Row and limit | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -41,18 +41,18 @@ The lo bench's phase error at tt and 600 MHz moved by 0.020 degree with reltol, 
 
 ### CPU time
 
-The architecture's budget for the whole signoff run is 180 CPU-minutes. The clean-clone run above took 323 CPU-minutes as measured by time (752% of one core over 43 minutes), so the budget is not met. Decks log ngspice's transient analysis time, which is elapsed time and grows with the load, and command benches print their children's CPU seconds; `python3 benches/cpu_report.py build/signoff/gasket_octet/spec` sums both for each bench.
+The architecture's budget for the whole signoff run is 180 CPU-minutes. The clean-clone run above took 304 CPU-minutes as measured by time, 40 minutes of wall time on 8 cores, so the budget is not met. Decks log ngspice's transient analysis time, which is elapsed time and grows with the load, and command benches print their children's CPU seconds; `python3 benches/cpu_report.py build/signoff/gasket_octet/spec` sums both for each bench.
 
 | Bench | Runs | Minutes in that run | Kind of time | Plan, CPU-minutes |
 |---|---|---|---|---|
-| lo | 6, and 30 mismatch samples | 169.2 | elapsed analysis time | 16, and 55 |
-| readout | 24 pair runs | 87.2 | CPU | 38 |
-| hrr | 9 tone runs | 44.7 for tt and ff_hot (ss_cold stopped at its lock test) | CPU | 32 |
-| startup | 12 | 61.2 | elapsed analysis time | 20 |
-| track_step | 3 | not logged | | 8, with inbuf_loop |
+| lo | 6, and 30 mismatch samples | 174.2 | elapsed analysis time | 16, and 55 |
+| readout | 24 pair runs | 78.2 | CPU | 38 |
+| hrr | 9 tone runs | 47.5 for tt and ff_hot (ss_cold stopped at its lock test) | CPU | 32 |
+| startup | 12 | 45.2 | elapsed analysis time | 20 |
+| track_step | 3 | 7.2 | elapsed analysis time | 8, with inbuf_loop |
 | inbuf_loop | 3 | under 0.1 | elapsed analysis time | |
 
-The whole circuit grew from 377 to 570 MOS devices with the tracking loop (166 in ringbias) and the resized corrector, and every run now goes to its full length, where runs at the failing corners used to stop at the lock test. The 30 mismatch samples account for about 140 of the lo bench's 169 minutes.
+The whole circuit grew from 377 to 570 MOS devices with the tracking loop (166 in ringbias) and the resized corrector, and every run now goes to its full length, where runs at the failing corners used to stop at the lock test. The 30 mismatch samples account for about 145 of the lo bench's 174 minutes.
 
 ## Tools
 
