@@ -1,7 +1,7 @@
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIM := signoff sim signoff/gasket_octet.toml
 
-.PHONY: all typical test pytest signoff hrr-quarter-cb hrr-wide-switch halving-record halving-startup lo-core-record
+.PHONY: all typical test pytest signoff hrr-quarter-cb hrr-wide-switch halving-record halving-startup lo-core-record crossed-corners block-mismatch
 
 all: typical
 
@@ -42,3 +42,28 @@ lo-core-record:
 	signoff sim records/lo_core.toml corrector_drive $(RECORD_AT) --at e=0,3 --out build/recorded/corrector | tee doc/runs/lo_core_corrector.txt
 	signoff sim records/lo_core.toml lo_core $(RECORD_AT) --at hold=1 --out build/recorded/lo_core_open | tee doc/runs/lo_core_open.txt
 	signoff sim records/lo_core.toml lo_core $(RECORD_AT) --at ctrl_start=0,1 --out build/recorded/lo_core_closed | tee doc/runs/lo_core_closed.txt
+
+# each block's shortest bench once at supply and temperature crossed against the process, and at
+# ss_cold and ff_hot with the passives swapped; a failed run is part of the record, and the pipe
+# into tee keeps make going past it. hrr runs one corner at a time because each run starts its
+# three tone decks at once.
+CROSSED := signoff sim records/crossed.toml
+CROSSED_AT := --corner ss_high_cold,ss_low_hot,ff_low_hot,ff_high_cold,ss_cold_bcs,ff_hot_wcs --samples 0
+CROSSED_LOG := doc/runs/crossed_corners.txt
+
+crossed-corners:
+	$(CROSSED) inbuf_loop $(CROSSED_AT) -j 4 --out build/recorded/crossed_inbuf_loop 2>&1 | tee $(CROSSED_LOG)
+	$(CROSSED) track_step $(CROSSED_AT) -j 4 --out build/recorded/crossed_track_step 2>&1 | tee -a $(CROSSED_LOG)
+	$(CROSSED) startup $(CROSSED_AT) -j 4 --at band=0 --at start=0 --out build/recorded/crossed_startup 2>&1 | tee -a $(CROSSED_LOG)
+	$(CROSSED) readout $(CROSSED_AT) -j 4 --at pair=3 --out build/recorded/crossed_readout 2>&1 | tee -a $(CROSSED_LOG)
+	$(CROSSED) lo $(CROSSED_AT) -j 4 --at flo=470e6,862e6 --out build/recorded/crossed_lo 2>&1 | tee -a $(CROSSED_LOG)
+	$(CROSSED) hrr $(CROSSED_AT) -j 1 --out build/recorded/crossed_hrr 2>&1 | tee -a $(CROSSED_LOG)
+
+# each phase's spacing sigma under 30 mismatch samples at ss_cold and 862 mhz, the
+# corrector (read at c0..c7) and the lo buffers each on an exact eight-phase drive
+block-mismatch:
+	echo "make block-mismatch, schematic, ss_cold, 862 MHz, samples 1 to 30" > doc/runs/block_mismatch.txt
+	/usr/bin/time -f "corrector_drive: %e s elapsed, %U s user CPU" signoff sim records/lo_core.toml corrector_drive --corner ss_cold --samples 30 -j 3 --at flo=862e6 --out build/recorded/corrector_mismatch 2>&1 | tee -a doc/runs/block_mismatch.txt
+	python3 benches/block_sigma.py build/recorded/corrector_mismatch/spec/corrector_drive --budget 0.15 --name corrector | tee -a doc/runs/block_mismatch.txt
+	/usr/bin/time -f "lobuf_drive: %e s elapsed, %U s user CPU" signoff sim records/lo_core.toml lobuf_drive --corner ss_cold --samples 30 -j 3 --at flo=862e6 --out build/recorded/lobuf_mismatch 2>&1 | tee -a doc/runs/block_mismatch.txt
+	python3 benches/block_sigma.py build/recorded/lobuf_mismatch/spec/lobuf_drive --budget 0.2 --name "lo buffers" | tee -a doc/runs/block_mismatch.txt

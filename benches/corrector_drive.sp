@@ -140,5 +140,11 @@ let supply = 0
 meas tran supply avg i(vsup) from=$&window to=$&tstop > /dev/null
 let power_mw = -1e3*vdd*supply
 print power_mw
+
+* each phase's spacing, c_k to c_(k+1), for the block mismatch record
+foreach k 0 1 2 3 4 5 6 7
+  let spacing_deg$k = spacing[$k]
+  print spacing_deg$k
+end
 .endc
 .end

@@ -94,7 +94,8 @@ def main():
         cwd=common.ROOT, capture_output=True, text=True)
     sys.stderr.write(result.stderr)
     if result.returncode != 0:
-        sys.exit(f"measure hrr failed with exit code {result.returncode}")
+        reason = result.stderr.strip().splitlines()[-1:] or ["no message"]
+        sys.exit(f"measure hrr failed with exit code {result.returncode}: {reason[0]}")
     printed = re.findall(r"^(\w+) = \S+$", result.stdout, re.M)
     missing = [name for name in FIGURES if name not in printed]
     if missing:

@@ -324,3 +324,61 @@ MHz the ring is not yet locked 1:1 after 80 cycles, so the frequency guard is
 too weak there. The residual e moves with corner (0.25 degree at ss_cold,
 -0.25 to -0.37 at ff_hot), and the corrector passes almost all of the pattern
 at ff_hot and 470 MHz, which leaves 1.43 degrees there.
+
+The LO outputs do not follow the pulse centres that the corrector cleans. The
+LO buffers' latches make each output pair switch on the rising edges of c_k
+and c_(k+4), and c_k rises when set A releases it, one ring phase's rising
+edge delayed. The LO spacings therefore follow the ring's rising-edge
+spacings, which alternate from stage to stage wherever a stage's rise and fall
+delays differ, and neither the corrector's averaging nor the tracking loop,
+which compares pulse centres, removes that. A scratch variant of the corrector
+drive bench at 862 MHz, whose drive kept exact pulse centres but alternated its
+rising edges by 4 degrees, left the corrector's pulse centres within 0.25
+degree of 45 at tt, ss_cold and ff_hot and lo0 to lo7 2.9 to 3.2 degrees off.
+Weaker latches that let the buffers follow both edges pass the corrector's
+narrow pulses on as 44 to 47% duty. The phase error of the LO core is thus set
+by the ring's rise and fall balance more than by e, and the next change to the
+LO chain is a corrector whose pulses are near 50% (Design failures, section
+"LO buffers follow the corrector's rising edges").
+
+Crossed corners
+---------------
+
+``make crossed-corners`` runs each block's shortest bench once on the
+schematic at six crossed corners, outside CI, and its output is committed in
+doc/runs/crossed_corners.txt. The corners, in records/crossed.toml, cross the
+supply against the temperature at ss and ff with the passives kept at their
+process's extreme (ss at 1.32 V and -40 C, ss at 1.08 V and 85 C, ff at 1.08 V
+and 85 C, ff at 1.32 V and -40 C), and run ss_cold and ff_hot with the
+passives swapped. The benches are inbuf_loop, the start-up at band 0 and start
+0, lo at 470 and 862 MHz, track_step, one hrr tone set and the readout of pair
+3 alone.
+
+Wherever a figure was given, the input buffer's phase margin (83.97 degrees
+at worst), the start-up time (24.25 ns at worst), HRR3 and HRR5 (43.94 dB at
+worst) and the LO's phase error (1.92 degrees at worst), duty cycle and
+settling meet their rows. The ring does not lock at 862 MHz at ss, 1.08 V and
+85 C, nor at ss_cold with bcs passives, because its trim runs out at the fast
+end (ctrl at 0.009 and 0.085 V), which is the shortfall of ss_cold at 862 MHz
+again. The lo and readout runs give no figure there, and the tracking loop's
+step does not recover within 40 cycles at the first of them. At 600 MHz,
+ss_cold with bcs passives fails the hrr bench's lock test with 0.108 degree of
+drift against 0.1, the slow mode of the loop at ss_cold. These misses are
+listed with the ss_cold misses in the README and stay open with them.
+
+Block mismatch
+--------------
+
+The corrector and the LO buffers were each simulated alone on an exact
+eight-phase drive at ss_cold and 862 MHz with 30 fixed-seed mismatch samples
+(``make block-mismatch``, output in doc/runs/block_mismatch.txt, schematic).
+The corrector's spacing sigma, read at c0 to c7, is 0.24 to 0.34 degree a
+phase with a mean of 0.29, against its budget of 0.15 degree. The LO buffers'
+spacing sigma is 0.72 to 1.09 degree a phase with a mean of 0.86, against 0.2
+degree, so the buffers are the largest mismatch term in the chain and account
+for much of the mismatch row's spread (a sigma of 1.23 degrees in its worst
+spacing error over the last CI run's 30 samples). Single-device
+checks place most of the corrector's sigma in set C and most of the buffers'
+in the first-stage nMOS and the second stage. The resizings tried, and why
+none is kept, are in Design failures, section "Corrector and LO buffers over
+their mismatch budgets".

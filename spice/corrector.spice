@@ -7,8 +7,8 @@
 
 * set c, c_k from r_(k+4)
 * 5u nmos to follow 1 ghz at ss_cold, 6.4u pmos to stay under set a's nmos,
-* each in two halves; 0.2u keeps the ring's load down with 0.18 degree of
-* sigma a phase
+* each in two halves; 0.2u keeps the ring's load down. set c carries most of
+* the block's 0.29 degree of sigma a phase at ss_cold (make block-mismatch)
 xcp0a c0 r4 vdd vdd sg13_lv_pmos w=3.2u l=0.2u
 xcp0b c0 r4 vdd vdd sg13_lv_pmos w=3.2u l=0.2u
 xcn0a c0 r4 vss vss sg13_lv_nmos w=2.5u l=0.2u
@@ -43,8 +43,8 @@ xcn7a c7 r3 vss vss sg13_lv_nmos w=2.5u l=0.2u
 xcn7b c7 r3 vss vss sg13_lv_nmos w=2.5u l=0.2u
 
 * set a, c_k from c_(k+3) and c_(k+5)
-* 4.4u nmos at 0.39u in two halves, the largest mismatch term, outdrives set c's
-* pmos at every corner. 1u pmos only holds the node and keeps fight current low
+* 4.4u nmos at 0.39u in two halves outdrives set c's pmos at every corner.
+* 1u pmos only holds the node and keeps fight current low
 xap0_3 c0 c3 vdd vdd sg13_lv_pmos w=1u l=0.26u
 xan0_3a c0 c3 vss vss sg13_lv_nmos w=2.2u l=0.39u
 xan0_3b c0 c3 vss vss sg13_lv_nmos w=2.2u l=0.39u

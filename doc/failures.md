@@ -10,7 +10,7 @@ Driven alone at ss_cold and 862 MHz, the first corrector did not follow even an 
 With set A pulling down far harder than it pulls up, each c_k rises only when set A releases it, so the corrector centres its pulses but narrows them. The LO buffers, whose latches were 0.3 of the first stage, passed that on: 43.8 to 46.5% duty on the drive bench, 44.7 to 47.8% on the whole circuit. Fix: the LO buffers' cross latches at 0.65 of the first stage (1.3/0.65 um), so each pair switches on the rising edges of its two inputs. The drive bench then gave 49.5 to 50.7% (with set C at 0.13 um), and the whole circuit gives 50.1 to 50.9% wherever the ring is in range.
 
 ## Heavy set C slowed the ring
-Set C at 0.26 um with 13.3 um of gate per node loads each ring node about six times as much as the first corrector did. With it the tracking loop ran out of range at tt and 862 MHz (ctrl at its fast end, 2.7 degrees) and the ring did not lock at ss_cold and 862 MHz. Set C at 0.13 um cut the load but raised each phase's mismatch sigma from 0.15 to 0.52 degree at ss_cold (24 samples on the drive bench). Fix, in part: set C at 0.2 um, 0.18 degree of sigma. The ring still runs out of range at ss_cold and 862 MHz (see below).
+Set C at 0.26 um with 13.3 um of gate per node loads each ring node about six times as much as the first corrector did. With it the tracking loop ran out of range at tt and 862 MHz (ctrl at its fast end, 2.7 degrees) and the ring did not lock at ss_cold and 862 MHz. Set C at 0.13 um cut the load but raised each phase's mismatch sigma from 0.15 to 0.52 degree at ss_cold (24 samples on the drive bench). Fix, in part: set C at 0.2 um, 0.18 degree of sigma in that scratch run (the 30-sample block run of make block-mismatch later gave 0.29, see below). The ring still runs out of range at ss_cold and 862 MHz (see below).
 
 ## Plain ring too far off over the corners
 Band 1 of the plain ring ran at 1.02 GHz at ss_cold and 2.25 GHz at ff_hot, and some band and corner points did not start from a kick. Fix: the LO-tracking switched-capacitor bias of the plan.
@@ -50,10 +50,21 @@ At ss_cold and 862 MHz the loop drives ctrl to its fast end and the ring locks w
 3. Latch inverters at 3/1 um instead of 4/1.33 um: ctrl 0.23 V, in range, but the loop took about 110 cycles to settle, and at tt the stages then alternate in delay (1.72 degrees at 862 MHz), which the loop does not see because it compares stages 0 and 2 alone.
 4. Ring-path inverters 1.5 times wider in every stage: ctrl 0.29 V and settled by cycle 60, but the same alternation gave 1.91 and 2.18 degrees at tt (862 and 470 MHz).
 
-Open: a ring whose fully-on stage is about three times faster than 45 degrees at ss_cold and 862 MHz without unequal stage delays, for example a lighter set C driven through its own buffer, or a detector that also compares stages 1 and 3.
+5. Set C and the detector moved off the ring's nodes behind eight output inverters (4/1.6 um), with the switched capacitors cut to 0.6 of their area so that ctrl stays near mid-range: the ring came into range at ss_cold and 862 MHz (ctrl 0.30 V, e = 0.64 degree, 1.76 degrees once settled in a 150-cycle scratch run of the LO core bench), but the loop needed about 80 cycles there, and at tt the phase error rose to 1.39 degrees at 470 MHz and 1.13 at 862 MHz, because the buffered phases' rising edges alternate from stage to stage (see the LO buffer note below). Not kept.
+
+Open: a ring whose fully-on stage is about three times faster than 45 degrees at ss_cold and 862 MHz, together with an LO chain that follows pulse centres rather than rising edges.
 
 ## Loop slow at ss_cold
-At ss_cold the slewing share of the stage delay is small, so the loop gain per cycle falls and the loop takes longer than the lock test allows at 600 MHz: lo0 still drifts 1.0 to 1.3 degrees over the last 32 of 80 cycles in the LO core record, and the hrr tone runs at ss_cold fail their lock test, so HRR3 and HRR5 have no figure there. At 470 MHz the same corner settles in 31 cycles. A trial hrr run at ss_cold with 120 cycles ahead of the DFT window instead of 80 still failed its lock test on the 5 LO tone run (0.105 degree of drift against 0.1), so the record was left at 80 cycles. Open, together with the ring's range at ss_cold and 862 MHz, since a ring whose fully-on stage is faster also raises the slewing share.
+At ss_cold the slewing share of the stage delay is small, so the loop gain per cycle falls and the loop takes longer than the lock test allows at 600 MHz: lo0 still drifts 1.0 to 1.3 degrees over the last 32 of 80 cycles in the LO core record, and the hrr tone runs at ss_cold fail their lock test, so HRR3 and HRR5 have no figure there. At 470 MHz the same corner settles in 31 cycles. A trial hrr run at ss_cold with 120 cycles ahead of the DFT window instead of 80 still failed its lock test on the 5 LO tone run (0.105 degree of drift against 0.1), so the record was left at 80 cycles. A second trial with the integrator cut from 0.3 to 0.2 pF (a scratch run of the LO core bench at ss_cold and 600 MHz) left 1.52 and 0.26 degree of drift from the two ends of ctrl, against 1.03 and 1.30 before, so the loop gain is not what holds it. In a 200-cycle scratch run at ss_cold and 600 MHz ctrl settles within 30 cycles to about 5 mV, then creeps by 5 mV more and back over the next 80 cycles, and lo0 swings by 0.4 degree with it, settling near cycle 110. The trim reference vmid is flat from cycle 30 on, and a vmid divider four times stiffer left the same creep, so the slow mode lies in the loop with the locked ring. Open. Open, together with the ring's range at ss_cold and 862 MHz, since a ring whose fully-on stage is faster also raises the slewing share.
 
 ## Slow end at ff_hot and 470 MHz
 Started from ctrl at 0.5 V, the slow end of the trim, the ring at ff_hot and 470 MHz was still not locked 1:1 after 80 cycles in the LO core record, although ctrl had reached its final value. The frequency guard sinks ctrl only while r1 is low at the rising inj_p edge, which a ring that slips slowly past the LO seldom shows. Open. The lo bench starts from the LO at rest with ctrl at its fast end, and its runs lock 1:1 at every corner and frequency.
+
+## LO buffers follow the corrector's rising edges
+The LO buffers' cross latches (0.65 of the first stage) make each pair switch on the rising edges of c_k and c_(k+4), and the corrector's c_k rises when set A releases it, a delayed copy of one ring phase's rising edge. The LO chain therefore passes the ring's rising-edge spacings and not the pulse centres that the corrector cleans and the tracking loop nulls. On a scratch variant of the corrector drive bench at 862 MHz whose drive kept exact pulse centres but alternated its rising edges by 4 degrees, the corrector's pulse centres stayed within 0.09 to 0.25 degree of 45 at tt, ss_cold and ff_hot, while lo0 to lo7 were off by 2.9 to 3.2 degrees. A ring stage whose rise and fall delays differ alternates its rising edges in just this way, and in scratch runs of the LO core bench at tt the lo spacings followed the ring's rising-edge spacings one phase on, within 0.05 degree with the buffered ring of attempt 5 above and within 0.4 degree with the present ring. Latches at 0.3 of the first stage cut the error to 1.0 to 1.1 degrees but left 46.3 to 47.2% duty at 862 MHz and 44 to 46% at 470 MHz, because the corrector's pulses are narrow, a second stage that interpolates between c_k and the complement of c_(k+4) gave 54 to 56% duty, and an output stage that interpolates between a rising-edge latch pair and a falling-edge latch pair left 1.6 to 2.1 degrees with 47.4 to 48.8% duty, because the two edges it averages lie about 50 ps apart. Open: a corrector whose pulses are near 50% so that the LO buffers can follow both edges, or a ring whose rise and fall delays match at every corner.
+
+## Pump output mirrors set the loop offset
+With the ring's phases replaced by ideal pulses (a scratch bench of ringbias alone with ctrl held), the charge pump's null lay at e = +0.55 and +0.78 degree at ss_cold (470 and 862 MHz), -0.08 and +0.30 at tt and -0.63 and -0.05 at ff_hot, close to the loop offsets of the LO core record. Sweeping the held ctrl from 0.2 to 0.4 V moved the null at ss_cold by about 1.7 degrees of e. The down path's output mirror (xnd2, 2/2 um) carries 9% less than its diode at ctrl = 0.2 V and 2 to 6% more at 0.4 V, because its drain sits at ctrl while the diode's sits at its own gate voltage, and the up mirror gives 2% more than its input. Longer mirrors (8/4 and 4/4 um) did not help. Open: output devices whose drain voltage matches their diode's, for example a diode biased at the density of the trim reference so that nd follows vmid.
+
+## Corrector and LO buffers over their mismatch budgets
+At ss_cold and 862 MHz, each alone on an exact eight-phase drive with 30 fixed-seed samples (make block-mismatch, schematic), the corrector's spacing sigma is 0.24 to 0.34 degree a phase (mean 0.29) against its 0.15 degree budget, and the LO buffers' 0.72 to 1.09 (mean 0.86) against 0.2. One device at a time shifted by one sigma of threshold or 2 nm of length puts most of the corrector's sigma in set C's nMOS threshold and pMOS length, and most of the buffers' in the first-stage nMOS threshold and the second stage's nMOS threshold and pMOS length. Scratch resizings by Pelgrom's rule, each with 30 samples: set C split into four instances a side, 0.24 mean with no other change; set C and set A at twice the width and length with set C in four instances, 0.16, but four times the gate load on each ring node, and the LO core then no longer locked at ss_cold and 862 MHz; the buffers' stages at about 2.7 times the input area in four instances a device, 0.35 with 368 devices instead of 112. Meeting 0.2 in the buffers by sizing would take about eight times the present input load on each c_k. Open: the budget's split between the blocks, and the buffer's structure, need a new look; no resizing is kept.
