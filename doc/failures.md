@@ -34,7 +34,7 @@ Taking the complement one inverter after the true signal narrowed one gap by abo
 The driver rose much more slowly than it fell at ss_cold (45 ps against 18 ps), so the common pulse offset ran from about -3 degrees at ss_cold to +3 at ff_hot. A common offset c scales every deviation by 360/(360 + 8c), so the normalisation cancels it only in part. Fix, in part: weak pMOS in both the gap gate and the driver, which track each other. The block deck leaves 0.32 to 0.33 degree at the corners.
 
 ## Monitor read the loaded phase late
-On the whole circuit at 600 MHz and tt the readout bench gave 1.48 degrees against 0.5. The pairs that share lo3 read it about 6.5 ps late once the bench capacitor slows its edge (pair 2 read 47.15 degrees against 45.67, pair 3 39.30 against 40.68), because the mux node's 10 to 90% edge, about 110 ps at ss_cold, makes its delay depend on the lo edge rate. The block deck did not show it, since it skews lo3 by source timing. Open: a faster mux node, for example each 8:1 mux split into two 4-input halves.
+On the whole circuit at 600 MHz and tt the readout bench gave 1.48 degrees against 0.5. The pairs that share lo3 read it about 6.5 ps late once the bench capacitor slows its edge (pair 2 read 47.15 degrees against 45.67, pair 3 39.30 against 40.68), because the mux node's 10 to 90% edge, about 110 ps at ss_cold, makes its delay depend on the lo edge rate. The block deck then did not show it, since it skewed lo3 by source timing. It now drives the real LO buffers and mixer with lo3 loaded as on the whole circuit, and reads 1.93 degrees at tt, 4.60 at ss_cold and 1.14 at ff_hot. See the next note.
 
 ## Tracking loop's bias settled over 40 cycles
 The common-gate bias nref carries 0.15 of I_ref into about 1 pF of gate (the start-current sink at 40/2 um, the guard's sink and its diode), so it rose over about 40 LO cycles. Until it did, the dump node sat as low as -0.2 V and the reference current crept, and lo0 drifted 0.39 degree over the lock test's last 32 cycles at tt and 862 MHz. Fix: those three devices at 0.5 um with their ratios kept, about six times less gate area. The tracking loop then settles in 25 to 31 cycles.
@@ -68,3 +68,6 @@ With the ring's phases replaced by ideal pulses (a scratch bench of ringbias alo
 
 ## Corrector and LO buffers over their mismatch budgets
 At ss_cold and 862 MHz, each alone on an exact eight-phase drive with 30 fixed-seed samples (make block-mismatch, schematic), the corrector's spacing sigma is 0.24 to 0.34 degree a phase (mean 0.29) against its 0.15 degree budget, and the LO buffers' 0.72 to 1.09 (mean 0.86) against 0.2. One device at a time shifted by one sigma of threshold or 2 nm of length puts most of the corrector's sigma in set C's nMOS threshold and pMOS length, and most of the buffers' in the first-stage nMOS threshold and the second stage's nMOS threshold and pMOS length. Scratch resizings by Pelgrom's rule, each with 30 samples: set C split into four instances a side, 0.24 mean with no other change; set C and set A at twice the width and length with set C in four instances, 0.16, but four times the gate load on each ring node, and the LO core then no longer locked at ss_cold and 862 MHz; the buffers' stages at about 2.7 times the input area in four instances a device, 0.35 with 368 devices instead of 112. Meeting 0.2 in the buffers by sizing would take about eight times the present input load on each c_k. Open: the budget's split between the blocks, and the buffer's structure, need a new look; no resizing is kept.
+
+## Logic pair muxes read the loaded phase late too
+In a trial each pass-gate mux was replaced by a NAND/NOR tree in which lo_k drives one input NAND of 0.5/0.6 um and the select is decoded in the tree (166 MOS against 94), which cut the load on a selected lo_k from 34 fF to 3.6 fF. On the whole circuit at tt and 862 MHz (single-pair readout runs of 70 cycles, schematic) it read 1.98 degrees against 2.08 for the pass-gate muxes, and on the block deck at ss_cold 5.25 against 4.60, so it was not kept. The lateness arises in the first stage that the lo edge drives and not in the mux node. lo3's edges (94 and 83 ps from 10 to 90% at tt, against 71 and 64 ps) reach the input NAND's output 5.5 ps late, and an inverter driven by linear ramps of the same two rates is 3.1 to 4.4 ps late even at 2/4.8 um into a minimum load. Splitting each pass-gate mux into two 4-input halves and a 2:1 stage left the lo3 to lo2 delay difference at the true outputs unchanged (8.7 and 9.1 ps against 8.6 and 9.1 ps, pair 2 on the block deck at tt), because the series gate keeps the node's time constant. Open: a monitor whose reading does not depend on the lo edge rate, for example one that integrates lo_k minus lo_(k+1) linearly over a window in which both sit at a rail, since a linear network keeps the area between two edges whatever their rates.
