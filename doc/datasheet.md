@@ -44,6 +44,6 @@ At ss_cold and 862 MHz the trim is exhausted and the ring keeps a large phase pa
 1. Apply the LO at the test frequency and set the band pins from the table. Allow 60 LO cycles for the LO generator to settle.
 2. Raise sel_k for pair k, with the others low. Hold it for at least 40 ns, for the averager to settle within 0.2%, plus the meter's own reading time. Read V_k on mon_out.
 3. Repeat step 2 for k = 0 to 7. A sequencer that steps on a tester clock must hold each step that long. Its 100 MHz timing limit alone is far too short for the averager.
-4. Compute spacing_k = 360 V_k / (V_0 + ... + V_7) degrees. The readout row holds these spacings within 0.5 degree of the true pulse-centre spacings at 862 MHz.
+4. Compute spacing_k = 360 V_k / (V_0 + ... + V_7) degrees. The readout row requires these spacings within 0.5 degree of the true pulse-centre spacings at 862 MHz. The present monitor misses it, with 2.08 degrees at tt (see the README).
 
-The averager's time constant with the 2 pF pad and the 1 MOhm meter is about 5 ns, and mon_out came within 0.2% of its mean 26 to 28 LO cycles (about 32 ns) after select at 862 MHz in the monitor's block runs at tt, ss_cold and ff_hot (benches/monitor_block.sp, schematic). The hold time is set in nanoseconds, so it is the same number of nanoseconds at every LO frequency. The meter's divider cancels in the normalisation. A pulse offset common to all eight pairs cancels only in part, because it scales every deviation by 360/(360 + 8c) for an offset c in degrees.
+The averager's time constant with the 2 pF pad and the 1 MOhm meter is about 5 ns, and mon_out came within 0.2% of its mean 25 to 29 LO cycles (29.0 to 33.6 ns) after select at 862 MHz in runs of the monitor's block deck at tt, ss_cold and ff_hot (benches/monitor_block.sp, with the real LO buffers and mixer, schematic). The hold time is set in nanoseconds, so it is the same number of nanoseconds at every LO frequency. The meter's divider cancels in the normalisation. A pulse offset common to all eight pairs cancels only in part, because it scales every deviation by 360/(360 + 8c) for an offset c in degrees.
