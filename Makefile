@@ -1,13 +1,14 @@
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIM := signoff sim signoff/gasket_octet.toml
 
-.PHONY: all typical test pytest signoff hrr-quarter-cb hrr-wide-switch halving-record halving-startup lo-core-record crossed-corners block-mismatch
+.PHONY: all typical test pytest signoff sequencer flow mixer-noise hrr-quarter-cb hrr-wide-switch halving-record halving-startup lo-core-record crossed-corners block-mismatch
 
 all: typical
 
-# whole circuit at the typical corner, 600 mhz
+# whole circuit at the typical corner, 600 mhz. signoff sim exits non-zero while a row of
+# its bench is open, so the hrr line may fail and the lo run must still follow
 typical:
-	$(SIM) hrr --corner tt --samples 0
+	-$(SIM) hrr --corner tt --samples 0
 	$(SIM) lo --corner tt --samples 0 --at flo=600e6
 
 test: pytest signoff
@@ -18,12 +19,30 @@ pytest:
 signoff:
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
+# the drawn corrector, from the kit's pcells; signoff judges the gds that this writes
+.PHONY: layout
+signoff: layout
+layout:
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/corrector.py
+
+# the sequencer's benches and its flow, each a command bench with no corners
+sequencer:
+	$(SIM) sequencer --corner tt --samples 0
+
+flow:
+	$(SIM) flow --corner tt --samples 0
+
 # recorded outside ci, results committed whether they pass or fail
 hrr-quarter-cb:
 	$(SIM) hrr --corner tt --samples 0 --at cb_scale=0.25 --out build/recorded/quarter_cb | tee doc/runs/hrr_quarter_cb.txt
 
 hrr-wide-switch:
 	$(SIM) hrr --corner ss_cold --samples 0 --at unit_scale=4 --out build/recorded/wide_switch | tee doc/runs/hrr_wide_switch.txt
+
+# output noise of the mixer frozen in each lo slot, an estimate because ngspice has no
+# periodic noise analysis
+mixer-noise:
+	signoff sim records/mixer_noise.toml mixer_noise --corner tt,ss_cold,ff_hot --samples 0 -j 3 --out build/recorded/mixer_noise | tee doc/runs/mixer_noise.txt
 
 # the halving rule: the lo bench at its own settings and with reltol, step and maxstep halved
 halving-record:

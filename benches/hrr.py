@@ -25,8 +25,8 @@ FIGURES = ("hrr3_db", "hrr5_db", "hrr_min_db")
 VECTORS = {"bb": "v(bb_p)-v(bb_n)"}
 VECTORS.update({f"lo{k}": f"v(xdut.lo{k})" for k in range(8)})
 VECTORS["lo_src"] = "v(lo_sp)-v(lo_sn)"
-VECTORS["ctrl"] = "v(xdut.xringbias.ctrl)"
-SAVES = (".save v(bb_p) v(bb_n) v(lo_sp) v(lo_sn) v(xdut.xringbias.ctrl) "
+VECTORS["ctrl"] = "v(xdut.xchain.xringbias.ctrl)"
+SAVES = (".save v(bb_p) v(bb_n) v(lo_sp) v(lo_sn) v(xdut.xchain.xringbias.ctrl) "
          + " ".join(f"v(xdut.lo{k})" for k in range(8)) + "\n")
 
 

@@ -4,12 +4,12 @@ gasket-octet lo bench
 .include $ROOT/benches/band.inc
 
 * the supply ramps from 0, so the run needs no operating point; the lo starts once
-* the supply is up and runs 80 cycles, enough for settling, 16 measured cycles,
-* 10 of margin and the 32-cycle lock test
+* the supply is up and runs 72 cycles, settling within 46 cycles plus 16 measured
+* and 10 of margin, and the 32-cycle lock test after settling
 .param tsupply=2n
 .param step=10p
 .param tlo=4n
-.param tstop={tlo + 80/flo}
+.param tstop={tlo + 72/flo}
 
 * supply through 1 ohm, balanced lo from 25 ohm a leg, rf at rest
 vsup vdd_source 0 pwl(0 0 {tsupply} {vdd})
@@ -34,21 +34,23 @@ vsel5 sel5 0 0
 vsel6 sel6 0 0
 vsel7 sel7 0 0
 
-* adc, pad and meter loads
+* adc loads on the mixer
 cbbp bb_p 0 1p
 rbbp bb_p 0 10k
 cbbn bb_n 0 1p
 rbbn bb_n 0 10k
-cmon mon_out 0 2p
-rmon mon_out 0 1meg
 
-xdut lo_p lo_n band0 band1 rf bb_p bb_n sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 mon_out vdd 0 gasket_octet
+* the lo chain with its real loads. An idle monitor loads lo_k only through its
+* pair mux, so its xor and averager are left out of this bench.
+xdut lo_p lo_n band0 band1 lo0 lo1 lo2 lo3 lo4 lo5 lo6 lo7 vdd 0 lo_chain
+xmixer rf lo0 lo1 lo2 lo3 lo4 lo5 lo6 lo7 bb_p bb_n 0 mixer
+xmonitor lo0 lo1 lo2 lo3 lo4 lo5 lo6 lo7 sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 mux_a mux_b vdd 0 monitor_mux
 
 .csparam tstop={tstop}
 .csparam measured={16/flo}
 .tran {step} {tstop} 0 {step}
 .save v(lo_sp) v(lo_sn) i(vsup) v(bandinfo) v(xdut.xringbias.ctrl)
-+ v(xdut.lo0) v(xdut.lo1) v(xdut.lo2) v(xdut.lo3) v(xdut.lo4) v(xdut.lo5) v(xdut.lo6) v(xdut.lo7)
++ v(lo0) v(lo1) v(lo2) v(lo3) v(lo4) v(lo5) v(lo6) v(lo7)
 + v(xdut.xlobuf.q0) v(xdut.xlobuf.q1) v(xdut.xlobuf.q2) v(xdut.xlobuf.q3)
 + v(xdut.xlobuf.q4) v(xdut.xlobuf.q5) v(xdut.xlobuf.q6) v(xdut.xlobuf.q7)
 .control
@@ -56,14 +58,6 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=9
 run
-let lo0 = v(xdut.lo0)
-let lo1 = v(xdut.lo1)
-let lo2 = v(xdut.lo2)
-let lo3 = v(xdut.lo3)
-let lo4 = v(xdut.lo4)
-let lo5 = v(xdut.lo5)
-let lo6 = v(xdut.lo6)
-let lo7 = v(xdut.lo7)
 let q0 = v(xdut.xlobuf.q0)
 let q1 = v(xdut.xlobuf.q1)
 let q2 = v(xdut.xlobuf.q2)

@@ -30,13 +30,13 @@ SKEW_CAPACITANCE = "15f"
 
 
 def vectors(pair):
-    columns = {"mon_out": "v(mon_out)", "sel": f"v(sel{pair})", "ctrl": "v(xdut.xringbias.ctrl)"}
+    columns = {"mon_out": "v(mon_out)", "sel": f"v(sel{pair})", "ctrl": "v(xdut.xchain.xringbias.ctrl)"}
     columns.update({f"lo{k}": f"v(xdut.lo{k})" for k in range(8)})
     return columns
 
 
 def body(pair, band, vdd):
-    saves = " ".join(["v(mon_out)", f"v(sel{pair})", "v(xdut.xringbias.ctrl)"] + [f"v(xdut.lo{k})" for k in range(8)])
+    saves = " ".join(["v(mon_out)", f"v(sel{pair})", "v(xdut.xchain.xringbias.ctrl)"] + [f"v(xdut.lo{k})" for k in range(8)])
     return (common.whole_circuit(FLO, band, vdd, T_LO, select=pair, t_select=T_SELECT)
             + f"cskew xdut.lo3 0 {SKEW_CAPACITANCE}\n"
             + f".save {saves}\n")
