@@ -46,7 +46,10 @@ rr7 rs7 r7 1k
 
 xdut r0 r1 r2 r3 r4 r5 r6 r7 c0 c1 c2 c3 c4 c5 c6 c7 vdd 0 corrector
 
-* lo buffers, with the mixer and monitor load on each lo_k
+* lo buffers, with the mixer and monitor load on each lo_k. their schematic is included
+* here, so that a configuration of the corrector alone needs no lobuf cell, and a
+* configuration that lists lobuf as a cell simulates its own copy instead
+.include ../spice/lobuf.spice
 xload c0 c1 c2 c3 c4 c5 c6 c7 lo0 lo1 lo2 lo3 lo4 lo5 lo6 lo7 vdd_buf 0 lobuf
 clo0 lo0 0 30f
 clo1 lo1 0 30f

@@ -52,9 +52,17 @@ class Waveform:
                 f"{purpose} needs {start * 1e9:.3f} to {stop * 1e9:.3f} ns")
 
 
+def shown(path):
+    """The path as messages print it, relative to the working folder where it lies below it."""
+    try:
+        return Path(path).resolve().relative_to(Path.cwd().resolve())
+    except ValueError:
+        return Path(path)
+
+
 def read_waveform(path, names=()):
     """Read ngspice wrdata text (a header of names, then rows of numbers, time first)."""
-    path = Path(path)
+    path = shown(path)
     try:
         text = path.read_text()
     except (OSError, UnicodeDecodeError) as error:

@@ -13,7 +13,8 @@ xring inj_p inj_n pbias nbias r0 r1 r2 r3 r4 r5 r6 r7 vdd vss ring
 xcorrector r0 r1 r2 r3 r4 r5 r6 r7 c0 c1 c2 c3 c4 c5 c6 c7 vdd vss corrector
 xlobuf c0 c1 c2 c3 c4 c5 c6 c7 lo0 lo1 lo2 lo3 lo4 lo5 lo6 lo7 vdd vss lobuf
 
-* estimated wire loads, about 0.1 ff/um over the planned route lengths
+* estimated wire loads, about 0.1 ff/um over the planned route lengths. the corrector is
+* drawn, so its phase tracks c0..c7 come from its extracted netlist instead
 * injection, 100 um each to the ring's stage 0 and bias
 cw_inj_p inj_p vss 10f
 cw_inj_n inj_n vss 10f
@@ -29,15 +30,6 @@ cw_r4 r4 vss 4f
 cw_r5 r5 vss 4f
 cw_r6 r6 vss 4f
 cw_r7 r7 vss 4f
-* corrector phases, 60 um to one i-side and one q-side buffer
-cw_c0 c0 vss 6f
-cw_c1 c1 vss 6f
-cw_c2 c2 vss 6f
-cw_c3 c3 vss 6f
-cw_c4 c4 vss 6f
-cw_c5 c5 vss 6f
-cw_c6 c6 vss 6f
-cw_c7 c7 vss 6f
 * lo phases, 150 um to the mixer and the monitor
 cw_lo0 lo0 vss 15f
 cw_lo1 lo1 vss 15f
