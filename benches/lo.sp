@@ -4,12 +4,13 @@ gasket-octet lo bench
 .include $ROOT/benches/band.inc
 
 * the supply ramps from 0, so the run needs no operating point; the lo starts once
-* the supply is up and runs 72 cycles, settling within 46 cycles plus 16 measured
-* and 10 of margin, and the 32-cycle lock test after settling
+* the supply is up and runs 80 cycles, enough for settling, 16 measured cycles,
+* 10 of margin and the 32-cycle lock test. at ss_cold and 470 mhz the loop rings
+* until about cycle 48, so a 72-cycle record fails its lock test there
 .param tsupply=2n
 .param step=10p
 .param tlo=4n
-.param tstop={tlo + 72/flo}
+.param tstop={tlo + 80/flo}
 
 * supply through 1 ohm, balanced lo from 25 ohm a leg, rf at rest
 vsup vdd_source 0 pwl(0 0 {tsupply} {vdd})

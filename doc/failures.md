@@ -71,3 +71,6 @@ At ss_cold and 862 MHz, each alone on an exact eight-phase drive with 30 fixed-s
 
 ## Logic pair muxes read the loaded phase late too
 In a trial each pass-gate mux was replaced by a NAND/NOR tree in which lo_k drives one input NAND of 0.5/0.6 um and the select is decoded in the tree (166 MOS against 94), which cut the load on a selected lo_k from 34 fF to 3.6 fF. On the whole circuit at tt and 862 MHz (single-pair readout runs of 70 cycles, schematic) it read 1.98 degrees against 2.08 for the pass-gate muxes, and on the block deck at ss_cold 5.25 against 4.60, so it was not kept. The lateness arises in the first stage that the lo edge drives and not in the mux node. lo3's edges (94 and 83 ps from 10 to 90% at tt, against 71 and 64 ps) reach the input NAND's output 5.5 ps late, and an inverter driven by linear ramps of the same two rates is 3.1 to 4.4 ps late even at 2/4.8 um into a minimum load. Splitting each pass-gate mux into two 4-input halves and a 2:1 stage left the lo3 to lo2 delay difference at the true outputs unchanged (8.7 and 9.1 ps against 8.6 and 9.1 ps, pair 2 on the block deck at tt), because the series gate keeps the node's time constant. Open: a monitor whose reading does not depend on the lo edge rate, for example one that integrates lo_k minus lo_(k+1) linearly over a window in which both sit at a rail, since a linear network keeps the area between two edges whatever their rates.
+
+## Shorter lo records failed the lock test with the drawn corrector
+To save CPU time the lo bench's record was cut from 80 to 72 LO cycles. With the corrector's schematic every point still passed (1.085 degrees and 31 cycles of settling at ss_cold and 470 MHz), but with its extracted netlist the tracking loop rings at ss_cold and 470 MHz until about cycle 48 (lo0 moves 0.28 degree between cycles 40 and 48), and the lock test over the last 32 cycles failed with 0.142 degree of drift (signoff sim scratch runs). Fix: the record is back at 80 cycles. A loop that settles within 40 cycles at every corner, as the plan asks, would allow the cut.
