@@ -1,7 +1,7 @@
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIM := signoff sim signoff/gasket_octet.toml
 
-.PHONY: all typical test pytest signoff sequencer flow mixer-noise hrr-quarter-cb hrr-wide-switch halving-record halving-startup lo-core-record crossed-corners block-mismatch
+.PHONY: all typical test pytest signoff sequencer flow mixer-noise model-sweep hrr-quarter-cb hrr-wide-switch halving-record halving-startup lo-core-record crossed-corners block-mismatch
 
 all: typical
 
@@ -43,6 +43,12 @@ hrr-wide-switch:
 # periodic noise analysis
 mixer-noise:
 	signoff sim records/mixer_noise.toml mixer_noise --corner tt,ss_cold,ff_hot --samples 0 -j 3 --out build/recorded/mixer_noise | tee doc/runs/mixer_noise.txt
+
+# the mixer model over band, phase, duty, cell weight, c_b and edge time on idealised gates,
+# with the switch table and passives of an hrr run at tt
+model-sweep:
+	$(SIM) hrr --corner tt --samples 0 --out build/recorded/model_sweep
+	python3 -m model.sweep --block build/recorded/model_sweep/spec/hrr/tt --vdd 1.2 --text doc/runs/model_sweep.txt --plot doc/model_sweep.png
 
 # the halving rule: the lo bench at its own settings and with reltol, step and maxstep halved
 halving-record:

@@ -1,4 +1,4 @@
-"""HRR3 and HRR5 of the whole circuit at signoff's corner, one run for each tone."""
+"""HRR3 and HRR5 of the whole circuit at signoff's corner, one run for each tone, and of the mixer's model on the same runs."""
 
 import argparse
 import os
@@ -8,6 +8,7 @@ import subprocess
 import sys
 
 import common
+import mixer_params
 from band import choose_band
 
 sys.path.insert(0, str(common.ROOT))
@@ -21,6 +22,7 @@ HARMONICS = (1, 3, 5)
 T_LO = 4e-9
 T_STOP = T_LO + 80 / FLO + 1 / OFFSET
 FIGURES = ("hrr3_db", "hrr5_db", "hrr_min_db")
+MODEL_FIGURES = ("model_hrr3_db", "model_hrr5_db", "model_a1_mv", "model_a3_mv", "model_a5_mv")
 
 VECTORS = {"bb": "v(bb_p)-v(bb_n)"}
 VECTORS.update({f"lo{k}": f"v(xdut.lo{k})" for k in range(8)})
@@ -66,6 +68,38 @@ def control_voltage(path):
     return time_mean(record, "ctrl", record.end - 1 / OFFSET, record.end)
 
 
+def figures(command, names, what):
+    """Run a figure command in the project's root and return its figures by name."""
+    result = subprocess.run(command, cwd=common.ROOT, capture_output=True, text=True)
+    sys.stderr.write(result.stderr)
+    if result.returncode != 0:
+        reason = result.stderr.strip().splitlines()[-1:] or ["no message"]
+        sys.exit(f"{what} failed with exit code {result.returncode}: {reason[0]}")
+    printed = dict(re.findall(r"^(\w+) = (\S+)$", result.stdout, re.M))
+    missing = [name for name in names if name not in printed]
+    if missing:
+        sys.exit(f"{what} printed no {' '.join(missing)}")
+    return result.stdout, {name: float(value) for name, value in printed.items()}
+
+
+def model_command(env, files, tone_deck):
+    """The model on the tone runs' gate waveforms and the block's tables, with the bench's own loads."""
+    try:
+        loads = mixer_params.bench_loads(tone_deck)
+    except ValueError as error:
+        sys.exit(f"model: {error}")
+    folder = env["dir"]
+    return [sys.executable, "-m", "model", "hrr", *files,
+            "--flo", f"{FLO:g}", "--offset", f"{OFFSET:g}",
+            "--source-peak", f"{common.RF_PEAK:g}", "--source-r", f"{loads['rrf']:g}",
+            "--load-c", f"{loads['cbbp']:g}", f"{loads['cbbn']:g}",
+            "--load-r", f"{loads['rbbp']:g}", f"{loads['rbbn']:g}",
+            "--switch-table", str(folder / mixer_params.SWITCH_TABLE),
+            "--probe-v", f"{mixer_params.PROBE_V:g}",
+            "--rf-table", str(folder / mixer_params.RF_TABLE),
+            "--baseband-table", str(folder / mixer_params.BASEBAND_TABLE)]
+
+
 def main():
     options = arguments()
     env = common.corner()
@@ -82,6 +116,8 @@ def main():
         decks.append((f"hrr_tone{harmonic}", common.deck(
             f"hrr, tone at {tone / 1e6:g} MHz, band {band}",
             body, common.transient(T_STOP), VECTORS, waveform, env)))
+    # the model's switch table and passives, from the mixer block on the same netlist
+    decks.append(("mixer_params", mixer_params.deck(env, FLO, OFFSET)))
 
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     common.run_all(decks, env["dir"])
@@ -89,19 +125,14 @@ def main():
     cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
 
     files = [str(env["dir"] / f"tone{harmonic}.txt") for harmonic in HARMONICS]
-    result = subprocess.run(
+    measured, transistors = figures(
         [sys.executable, "-m", "measure", "hrr", "--flo", f"{FLO:g}", "--offset", f"{OFFSET:g}", *files],
-        cwd=common.ROOT, capture_output=True, text=True)
-    sys.stderr.write(result.stderr)
-    if result.returncode != 0:
-        reason = result.stderr.strip().splitlines()[-1:] or ["no message"]
-        sys.exit(f"measure hrr failed with exit code {result.returncode}: {reason[0]}")
-    printed = re.findall(r"^(\w+) = \S+$", result.stdout, re.M)
-    missing = [name for name in FIGURES if name not in printed]
-    if missing:
-        sys.exit(f"measure hrr printed no {' '.join(missing)}")
+        FIGURES, "measure hrr")
+    modelled, model = figures(model_command(env, files, decks[0][1]), MODEL_FIGURES, "model hrr")
 
-    sys.stdout.write(result.stdout)
+    sys.stdout.write(measured)
+    sys.stdout.write(modelled)
+    print(f"model_hrr3_error_db = {abs(model['model_hrr3_db'] - transistors['hrr3_db']):.4f}")
     print(f"band = {band}")
     print(f"ctrl_v = {control_voltage(files[0]):.4f}")
     if options.cb_scale != 1 or options.unit_scale != 1:
