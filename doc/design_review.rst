@@ -40,11 +40,9 @@ Findings of the plan
      - Shared RF node mixes baseband voltage at 2 f_LO back onto the channel.
      - blocks hrr3
      - R_on C_b of at least 2.5 ns on each side.
-     - hrr at tt: HRR3 65.5 dB and HRR5 51.9 dB with the tracking loop. The
-       recorded run at C_b/4 (make hrr-quarter-cb) was made with the first
-       LO chain, whose phase pattern then set HRR (40.7 dB at tt), so the
-       mechanism did not show. The rule stands, and that record is still to
-       be repeated with the present chain.
+     - hrr at tt. The recorded run at C_b/4 (make hrr-quarter-cb, schematic
+       corrector) gives HRR3 48.64 dB against 65.54 dB at the design value,
+       so the mechanism shows, and the model tracks both within 0.37 dB.
    * - F4
      - Conductance dips at LO edges remix 3 LO and 5 LO through the 50 ohm
        source.
@@ -58,7 +56,11 @@ Findings of the plan
        reads far less.
      - breaks model_hrr3
      - Harmonic-balance model of the periodically time-varying network.
-     - Not built yet, listed as pending.
+     - model/, run inside every hrr bench on that run's gate waveforms and
+       switch table. A pytest case with ideal switches and a shorted
+       baseband returns 55.5 dB. The model meets model_hrr3 wherever hrr
+       gives a figure (0.37 dB at tt, 0.09 at ff_hot, 0.02 at tt with C_b/4,
+       signoff sim runs with the corrector's schematic).
    * - F6
      - The XOR averages rising and falling spacings, the truth used rising
        crossings only.
@@ -142,7 +144,8 @@ was reviewed in the same way.
      - Gear at reltol 1e-3 and a 10 ps maxstep, cycle-count records, concurrent
        pair and tone runs.
      - The CPU time of each bench in the README. The whole run is still over
-       its 180 CPU-minutes (open).
+       its 180 CPU-minutes (414.5 by time in the clean-clone run at fdf894a,
+       open).
 
 Band coverage
 -------------
@@ -226,7 +229,8 @@ Cases of the second reading
      - The sequencer's clock limit is far too fast for the averager.
      - The tester procedure in the datasheet gives each step at least 40 ns
        after select plus the meter's reading time, from the monitor's block
-       runs. The sequencer is not built yet.
+       runs, and the sequencer holds each pair for one tester clock period,
+       so the tester's clock period is set to that hold time.
    * - 5
      - The band-coverage budget can close at a value that fails the mismatch
        row.

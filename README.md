@@ -1,6 +1,6 @@
 # gasket-octet
 
-gasket-octet is hard IP on IHP SG13G2 for the UHF broadcast-TV tuner of a radio chip: an eight-phase LO generator with an I-path harmonic-rejection mixer and a phase monitor for production testers. The master LO runs at the RF frequency (470 to 862 MHz) and directly injection-locks a four-stage differential ring, so no divide-by-8 chain is needed. A phase corrector cleans the ring's eight phases, LO buffers square them, and a passive mixer of three switching cells weighted 1:√2:1 (widths 5:7:5) rejects the third and fifth LO harmonics. The circuit is hand-written SPICE on sg13_lv MOS at 1.2 V with rsil and cap_cmim passives, and it has no trim.
+gasket-octet is hard IP on IHP SG13G2 for the UHF broadcast-TV tuner of a radio chip: an eight-phase LO generator with an I-path harmonic-rejection mixer and a phase monitor for production testers. The master LO runs at the RF frequency (470 to 862 MHz) and directly injection-locks a four-stage differential ring, so no divide-by-8 chain is needed. A phase corrector cleans the ring's eight phases, LO buffers square them, and a passive mixer of three switching cells weighted 1:√2:1 (widths 5:7:5) rejects the third and fifth LO harmonics. A monitor and its sequencer let a tester read the eight phase spacings from one analog pin. The circuit is hand-written SPICE on sg13_lv MOS at 1.2 V with rsil and cap_cmim passives, and it has no trim.
 
 ```
  lo_p ─┤inbuf├─ inj_p ─┬────────────┐                   ┌─ lo0..lo7 ─┤mixer├─ bb_p, bb_n
@@ -8,89 +8,109 @@ gasket-octet is hard IP on IHP SG13G2 for the UHF broadcast-TV tuner of a radio 
  lo_n ─┤inbuf├─ inj_n ─┴──┤     ▲ pbias, nbias                │ (I side)    rf ─┘
                           └─┤ringbias├ ◄── r0..r7             ├─ q0..q7 ─ dummy loads (Q side)
                              band0, band1                     └─ lo0..lo7 ─┤monitor├─ mon_out
-                                                                 sel0..sel7 ──┘
+                                                                 sel0..sel7 ──┘ ▲
+                                                              clk, start ─┤sequencer├
 ```
 
-Phase k is k·45°. The ring's stages are current-starved from ringbias. Its switched-capacitor reference, clocked by the injected LO, makes the stage current follow the LO frequency, and its tracking loop compares the injected stage's delay with the opposite free stage's through four XOR gates and a charge pump, and trims the stage current until they are equal. The band pins scale the reference by a table of LO frequency alone (doc/datasheet.md).
+Phase k is k·45°. The ring's stages are current-starved from ringbias. Its switched-capacitor reference, clocked by the injected LO, makes the stage current follow the LO frequency, and its tracking loop compares the injected stage's delay with the opposite free stage's through four XOR gates and a charge pump, and trims the stage current until they are equal. The band pins scale the reference by a table of LO frequency alone. The phase corrector is drawn (below), and every bench that holds it simulates its extracted netlist. The datasheet is doc/datasheet.md.
+
+![corrector layout](doc/corrector_layout.png)
 
 ## Results
 
-All figures come from the schematic (no block is drawn yet). The table is the `signoff run` of a clean-clone run of .ci/run at commit a3efb5d (37 minutes on 8 cores, with no other simulation running), which ended SIGNOFF OPEN with every miss listed in signoff/pending. The netlists of the LO chain are those of commit 41968e4, and its figures are unchanged.
+The table is the `signoff run` of a clean-clone run of .ci/run at commit fdf894a, on the 8-core machine of this project, which ended with SIGNOFF PASS for the drawn corrector and SIGNOFF OPEN for the whole circuit, with every miss listed in signoff/pending. Every bench that holds the phase corrector simulated its extracted layout (Magic, capacitance only), and every other block its schematic. The corrector alone is judged in signoff/corrector.toml on its extracted layout.
 
 | Row and limit | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| HRR3 and HRR5 at 600 MHz, at least 30 dB | 65.54 and 51.91 dB | no figure: the loop has not settled by the lock test (0.272 degree of drift) | 49.12 and 46.27 dB |
-| phase error at 470 MHz, at most 1.0 (tt) and 2.0 degrees | 0.38 | 1.08 | 1.45 |
-| phase error at 862 MHz | 0.92 | 14.74 | 0.45 |
-| duty cycle at 470 and 862 MHz, 48.5 to 51.5% | 50.32 to 50.91 | 50.36 to 51.55 | 50.13 to 50.49 |
-| settling at 470 and 862 MHz, at most 60 cycles | 27 and 27 | 31 and 21 | 19 and 27 |
-| power at 862 MHz, at most 10 mW at tt | 6.05 mW | | |
-| readout at 862 MHz, at most 0.5 degree | 2.08 | 4.63 | 0.95 |
-| input buffer phase margin, at least 60 degrees (the planted fault gives 54.3 at ff_hot) | 85.5 | 90.9 | 84.0 |
-| start-up, bands 0 and 3, starts 0 and 1, at most 100 ns | 5.87 to 12.50 ns | 24.78 to 31.25 ns | 3.00 to 5.71 ns |
-| tracking loop step (own rows), overshoot at most 20%, recovery at most 40 cycles | 4.87%, 21 | 0.08%, 35 | 3.01%, 21 |
-| phase error under mismatch, ss_cold and 862 MHz, mean plus 3 sigma at most 3.0 degrees | | no figure: 29 of 30 samples gave 12.96 to 19.32 degrees (mean 16.21, sigma 1.23), and sample 12 failed the lock test | |
+| HRR3 and HRR5 at 600 MHz, at least 30 dB (the lower at tt is hrr_typical) | 55.66 and 49.04 dB | no figure: the hrr tone runs fail their lock test (lo1's period 105 ppm off) | 47.57 and 45.01 dB |
+| model's HRR3 against the transistors', at most 2 dB (model) | 0.08 dB (55.58 against 55.66) | no figure, as HRR | 0.07 dB (47.49 against 47.57) |
+| phase error at 470 MHz, at most 1.0 (tt) and 2.0 degrees | 0.34 | 1.11 | 1.46 |
+| phase error at 862 MHz | 0.75 | 10.75 | 0.47 |
+| duty cycle at 470 and 862 MHz, 48.5 to 51.5% | 50.23 to 50.75 | 50.16 to 51.15 | 50.08 to 50.41 |
+| settling at 470 and 862 MHz, at most 60 cycles | 28 and 26 | 30 and 33 | 19 and 27 |
+| power at 862 MHz, at most 10 mW at tt | 6.28 mW | | |
+| readout at 862 MHz, at most 0.5 degree | 2.06 | 4.64 | 0.97 |
+| input buffer phase margin, at least 60 degrees | 85.5 | 90.9 | 84.0 |
+| start-up, bands 0 and 3, starts 0 and 1, at most 100 ns | 5.74 to 13.47 ns | 27.19 to 27.82 ns | 2.97 to 8.00 ns |
+| tracking loop step, overshoot at most 20% and recovery at most 40 cycles | 5.83%, 21 | 1.83%, 51 | 2.66%, 22 |
+| phase error under mismatch, ss_cold and 862 MHz, mean plus 3 sigma at most 3.0 degrees | | no figure: 24 of 30 samples gave 8.94 to 14.30 degrees (mean 12.23, sigma 1.12), and 6 failed the lock test | |
+| corrector alone, extracted, at most 1.0 degree (signoff/corrector.toml) | 0.023 | 0.035 | 0.018 |
+| sequencer bench, reset test and flow | 0 failures in 3805 checks, 0 unknown bits after reset, 0 route violations, 7.02 ns setup and 0.151 ns hold slack at 100 MHz with a 5% derate | | |
 
-The ring's bands and the loop's ctrl_v at every corner are in doc/datasheet.md, and the LO core record (the corrector's transfer and the ring's pattern with the loop open and closed), the crossed-corner record and the block mismatch record in doc/design_review.rst. The rows held at the typical corner alone (HRR, phase error and power) are met, and the input-buffer fault (a driver pMOS drawn 13 um long) is caught by input_buffer_stability. What is open:
+The stretch row (phase error at most 1.0 degree at every corner) is printed and missed at ss_cold (10.75 degrees at 862 MHz, 1.11 at 470 MHz) and at ff_hot and 470 MHz (1.46). The planted faults are caught: a driver pMOS drawn 13 um long in the input buffer (input_buffer_stability), cell B of the mixer drawn with five units (hrr_typical, and the model moves with the transistors), the sequence ending one step early (sequencer_bench), and set C's input via drawn at the first slice's centre in every slice of the corrector (LVS).
 
-- At ss_cold and 862 MHz the loop's trim runs out at its fast end, because the ring's fully-on stage is too slow there with the corrector as its load. That point misses phase error (14.74 degrees), duty cycle (51.55%) and the mismatch row. The same shortfall stops the ring from locking at 862 MHz at two crossed corners (ss at 1.08 V and 85 C, and ss_cold with bcs passives). doc/failures.md records five attempts.
-- At ss_cold and 600 MHz the loop has a slow mode and settles near cycle 110, so the hrr tone runs fail their lock test there and HRR3 and HRR5 have no figure at ss_cold.
-- The LO buffers switch on the rising edges of the corrector's outputs, which follow the ring's rising edges, so the LO spacings carry the ring's rise and fall imbalance that the corrector and the loop do not see (doc/design_review.rst, LO core record).
-- At ss_cold and 862 MHz the corrector alone has 0.29 degree of spacing sigma a phase against its 0.15 degree budget, and the LO buffers alone 0.86 against 0.2.
+The corrector's extracted layout moved the figures against its schematic (signoff sim runs of the same benches in this change, schematic corrector). At tt and 862 MHz the phase error fell from 0.93 to 0.75 degree, at ss_cold and 862 MHz from 14.74 to 10.75 degrees, and the duty cycle there from 51.55% to 51.15%, inside its limit. HRR3 at tt fell from 65.5 to 55.7 dB. The track_step deck's ring at ss_cold now sits inside its trim range, where the loop is slow, and its recovery rose from 35 cycles (the last landing's CI run) to 51.
+
+The ring's bands and the loop's ctrl_v at every corner, the noise estimate, the area and the tester procedure are in doc/datasheet.md. The LO core record, the crossed-corner record and the block mismatch record are in doc/design_review.rst.
+
+## Open items
+
+Each row that misses is listed in signoff/pending with its reason, and doc/failures.md holds the attempts. What is open:
+
+- At ss_cold and 862 MHz the tracking loop's trim runs out at its fast end, because the ring's fully-on stage is too slow there, so the ring keeps a large phase pattern: 10.75 degrees of phase error, and mismatch samples of 8.9 to 14.3 degrees, six of which do not pass the lock test. The same shortfall stops the ring from locking at 862 MHz at two crossed corners (ss at 1.08 V and 85 C, and ss_cold with bcs passives).
+- At ss_cold and 600 MHz the loop settles too slowly for the hrr tone runs' lock test, so HRR3, HRR5 and the model's agreement have no figure at ss_cold. The same slow loop recovers from the track_step current step in 51 cycles at ss_cold against 40.
 - The readout misses at every corner, because the first stage that each lo edge drives in the monitor responds later to the loaded lo3's slower edge.
-- The whole signoff run takes more than the 180 CPU-minutes of the budget (table below).
-- The Python model of the mixer, the sequencer and its flow, the drawn corrector and their three faults are not built yet.
+- The LO buffers switch on the rising edges of the corrector's outputs, so the LO spacings carry the ring's rise and fall imbalance, which neither the corrector nor the loop sees. This adds to the phase error and has no row of its own.
+- The whole signoff run takes more than the 180 CPU-minutes of the budget (below).
 
-The lo bench's phase error at tt and 600 MHz moved by 0.020 degree with reltol, step and maxstep halved (make halving-record, last run on the LO chain before the tracking loop), and the start-up bench's figure by 0.024 ns between its 20 ps step and 10 ps at ss_cold (make halving-startup). The halving comparison of the lo bench at ss_cold and 862 MHz waits for the ring to reach that point.
+## CPU time
 
-### CPU time
-
-The architecture's budget for the whole signoff run is 180 CPU-minutes. The clean-clone run above took 275 CPU-minutes as measured by time, 37 minutes of wall time on 8 cores, so the budget is not met. Decks log ngspice's transient analysis time, which is elapsed time and grows with the load, and command benches print their children's CPU seconds; `python3 benches/cpu_report.py build/signoff/gasket_octet/spec` sums both for each bench.
+The architecture's budget for the whole signoff run is 180 CPU-minutes. The clean-clone run above took 414.5 CPU-minutes by time (24,769 s user and 102 s system) and 63 minutes of wall time on 8 cores, so the budget is not met, and a 2-core machine would not finish it within CI's 120 minutes. Decks log ngspice's transient analysis time, which is elapsed time and grows with the load (up to 29 processes shared the 8 cores in this run), and command benches print their children's CPU seconds. `python3 benches/cpu_report.py build/signoff/gasket_octet/spec` sums both for each bench.
 
 | Bench | Runs | Minutes in that run | Kind of time | Plan, CPU-minutes |
 |---|---|---|---|---|
-| lo | 6, and 30 mismatch samples | 43.8 and 109.4 | elapsed analysis time | 16, and 55 |
-| readout | 24 pair runs of 70 cycles | 59.3 | CPU | 38 |
-| hrr | 9 tone runs | 43.9 for tt and ff_hot (ss_cold stopped at its lock test) | CPU | 32 |
-| startup | 12 | 44.6 | elapsed analysis time | 20 |
-| track_step | 3 | 10.4 | elapsed analysis time | 8, with inbuf_loop |
-| inbuf_loop | 3, and 3 for the fault | under 0.1 | CPU | |
+| lo | 6, and 30 mismatch samples | 172.0 | elapsed analysis time | 14, and 50 |
+| readout | 24 pair runs of 70 cycles | 84.2 | CPU | 40 |
+| hrr | 9 tone runs and 3 mixer-block runs for the model | 58.5 for tt and ff_hot; ss_cold ran as long but stopped at its lock test before logging | CPU | 35 |
+| startup | 12 | 83.7 | elapsed analysis time | 15 |
+| track_step | 3 | 19.3 | elapsed analysis time | 8, with inbuf_loop |
+| inbuf_loop | 3 | under 0.1 | CPU | |
+| sequencer and flow | 1 each | 0.3 and 2.4 | CPU | 5 |
+| corrector, drawn | DRC, LVS, extraction and 6 drive runs | about 10 (its spec check took 114 s of wall time at -j 6) | elapsed | 3 |
+| faults | input buffer (3 runs), mixer cell weights (3 tone runs at tt), sequencer, corrector layout (LVS) | 670 s of wall time for the first three, most of it the three tone runs | elapsed | 10 |
 
-The readout runs were cut from 85 to 70 LO cycles, where the last two 10-cycle windows of mon_out still agree within 0.2% with margin: 0.027% at tt on the whole circuit, and 0.042% at ss_cold and 0.009% at ff_hot on the monitor's block deck. The whole circuit has 570 MOS devices, against about 390 in the plan's budget, and the 30 mismatch samples are the largest item. On the lo bench at tt and 862 MHz, a 20 ps maxstep took 0.55 of the CPU time of 10 ps and moved the phase error by 0.0002 degree, but the duty cycle by 0.075 point and the settling by 4 cycles, more than a tenth of their margins, so the bench keeps 10 ps (scratch runs, not recorded).
+This session's cuts were option klu in every deck (the same figures as the sparse solver, a few percent faster in scratch runs), and the lo bench's device under test reduced to the LO chain with its real loads: the mixer and the monitor's pair mux, without the idle monitor's XOR and averager (44 MOS fewer, the same figures at tt and 862 MHz). Cutting the lo record from 80 to 72 cycles failed the lock test at ss_cold and 470 MHz once the corrector was extracted, so the record stays at 80 cycles (doc/failures.md). The hrr tone runs keep their 80-cycle lead-in, which the loop's settling needs. The run grew against the last landing (275 CPU-minutes in 37 minutes) by the model's fault (three tone runs), the drawn corrector's configuration and the flow, and by heavier sharing of the cores, under which every run's CPU time grows (an hrr corner took 1751 CPU-seconds here against about 1300 in the crossed-corner record).
 
 ## Tools
 
-The project needs the sign-off command `signoff`, which judges every row of the specification over the corners. Only its last line SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, each with its reason. The project also needs ngspice 45 with the IHP SG13G2 PDK under $PDK_ROOT, and Python 3 with numpy, scipy, pytest and matplotlib.
+The project needs the sign-off command `signoff`, which judges every row of the specification over the corners, and the drawn corrector's DRC, LVS and extraction. Only its last line SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, each with its reason. The project also needs ngspice 45 with the IHP SG13G2 PDK under $PDK_ROOT, KLayout with the kit's PCells, Magic and Netgen (through signoff), Verilator, Icarus Verilog, Yosys and OpenROAD-flow-scripts under $FLOW_HOME, and Python 3 with numpy, scipy, pytest and matplotlib.
 
 ## Use
 
 | Command | What it does |
 |---|---|
-| `make` | runs the whole circuit at the typical corner at 600 MHz, and prints its HRR and its phase error |
-| `make test` | runs the pytest cases of the measurement code, then `signoff run` on every configuration in signoff/ |
+| `make` | runs the whole circuit at the typical corner at 600 MHz and prints its HRR, the model's HRR and the phase error, whatever rows are still open |
+| `make test` | runs the pytest cases of the measurement code and the model, draws the corrector, then `signoff run` on every configuration in signoff/ |
+| `make layout` | draws the corrector into build/layout/corrector.gds (layout/corrector.py, under `klayout -zz -r`) |
+| `make sequencer`, `make flow` | the sequencer's self-checking bench and reset test, and its OpenROAD flow with slack and violations |
 
 Records too long for CI are make targets whose output is committed in doc/runs/, failures included.
 
 | Target | What it records |
 |---|---|
 | `make lo-core-record` | the corrector alone on an exact and on a patterned drive, and the LO core with the loop held and closed from each end of ctrl, at three corners and 470, 600 and 862 MHz (table in doc/design_review.rst) |
+| `make model-sweep` | the mixer model over the LO band, phase, duty, cell weight, C_b and gate edge time on idealised gates (doc/model_sweep.png) |
+| `make mixer-noise` | the mixer's output noise frozen in each LO slot, an estimate (datasheet, Noise) |
+| `make hrr-quarter-cb` | HRR at tt with a quarter of the baseband capacitance, with the model beside it |
+| `make hrr-wide-switch` | HRR at ss_cold with four times the switch unit |
 | `make halving-record` | the lo bench at tt and 600 MHz with reltol, step and maxstep halved |
 | `make halving-startup` | the start-up bench at ss_cold with its 20 ps step and at 10 ps |
-| `make hrr-quarter-cb` | HRR at tt with a quarter of the baseband capacitance |
-| `make hrr-wide-switch` | HRR at ss_cold with four times the switch unit |
 | `make crossed-corners` | each block's shortest bench at six crossed corners (records/crossed.toml) |
 | `make block-mismatch` | each phase's spacing sigma of the corrector alone and of the LO buffers alone, 30 samples at ss_cold and 862 MHz |
 
-The monitor's block deck runs by hand with `signoff sim records/monitor_block.toml monitor_block --corner tt`.
+The monitor's block deck runs by hand with `signoff sim records/monitor_block.toml monitor_block --corner tt`, and the datasheet's plots are made by `python3 doc/plot_curves.py --lo-core doc/runs/lo_core_closed.txt --spec build/signoff/gasket_octet/spec` after a signoff run.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
-| spice/ | one subcircuit a block, and the top level gasket_octet.spice with estimated wire loads |
+| spice/ | one subcircuit a block, and the top level gasket_octet.spice with the LO chain and its estimated wire loads |
 | benches/ | ngspice decks and command benches |
 | measure/ | the measurement package that takes the figures from saved waveforms |
-| signoff/ | the configuration, the copy of the locked limits, and the pending list |
+| model/ | the mixer's harmonic-balance model and the monitor sequence |
+| layout/ | the corrector's layout script and its PNG renderer |
+| rtl/, tb/, flow/ | the sequencer, its benches and its OpenROAD flow |
+| signoff/ | the configurations, the copies of the locked limits, and the pending list |
 | records/ | configurations of the records that run outside CI |
-| doc/ | datasheet, design review, design failures |
+| doc/ | datasheet, design review, design failures, records and plots |
 | tests/ | pytest cases, with inputs written here in tests/cases/, and the planted faults in tests/faults/ |
