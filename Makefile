@@ -5,9 +5,10 @@ SIM := signoff sim signoff/gasket_octet.toml
 
 all: typical
 
-# whole circuit at the typical corner, 600 mhz. signoff sim exits non-zero while a row of
-# its bench is open, so the hrr line may fail and the lo run must still follow
-typical:
+# whole circuit at the typical corner, 600 mhz. every bench that holds the corrector simulates
+# its drawn layout, so this and the records below draw it first. signoff sim exits non-zero
+# while a row of its bench is open, so the hrr line may fail and the lo run must still follow
+typical: layout
 	-$(SIM) hrr --corner tt --samples 0
 	$(SIM) lo --corner tt --samples 0 --at flo=600e6
 
@@ -33,10 +34,10 @@ flow:
 	$(SIM) flow --corner tt --samples 0
 
 # recorded outside ci, results committed whether they pass or fail
-hrr-quarter-cb:
+hrr-quarter-cb: layout
 	$(SIM) hrr --corner tt --samples 0 --at cb_scale=0.25 --out build/recorded/quarter_cb | tee doc/runs/hrr_quarter_cb.txt
 
-hrr-wide-switch:
+hrr-wide-switch: layout
 	$(SIM) hrr --corner ss_cold --samples 0 --at unit_scale=4 --out build/recorded/wide_switch | tee doc/runs/hrr_wide_switch.txt
 
 # output noise of the mixer frozen in each lo slot, an estimate because ngspice has no
@@ -46,12 +47,12 @@ mixer-noise:
 
 # the mixer model over band, phase, duty, cell weight, c_b and edge time on idealised gates,
 # with the switch table and passives of an hrr run at tt
-model-sweep:
+model-sweep: layout
 	$(SIM) hrr --corner tt --samples 0 --out build/recorded/model_sweep
 	python3 -m model.sweep --block build/recorded/model_sweep/spec/hrr/tt --vdd 1.2 --text doc/runs/model_sweep.txt --plot doc/model_sweep.png
 
 # the halving rule: the lo bench at its own settings and with reltol, step and maxstep halved
-halving-record:
+halving-record: layout
 	$(SIM) lo --corner tt --samples 0 --at flo=600e6 --out build/recorded/lo_full_step | tee doc/runs/halving.txt
 	signoff sim records/halving.toml lo --corner tt --samples 0 --at flo=600e6 --at step=5e-12 --out build/recorded/lo_half_step | tee -a doc/runs/halving.txt
 
@@ -76,7 +77,7 @@ CROSSED := signoff sim records/crossed.toml
 CROSSED_AT := --corner ss_high_cold,ss_low_hot,ff_low_hot,ff_high_cold,ss_cold_bcs,ff_hot_wcs --samples 0
 CROSSED_LOG := doc/runs/crossed_corners.txt
 
-crossed-corners:
+crossed-corners: layout
 	$(CROSSED) inbuf_loop $(CROSSED_AT) -j 4 --out build/recorded/crossed_inbuf_loop 2>&1 | tee $(CROSSED_LOG)
 	$(CROSSED) track_step $(CROSSED_AT) -j 4 --out build/recorded/crossed_track_step 2>&1 | tee -a $(CROSSED_LOG)
 	$(CROSSED) startup $(CROSSED_AT) -j 4 --at band=0 --at start=0 --out build/recorded/crossed_startup 2>&1 | tee -a $(CROSSED_LOG)

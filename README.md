@@ -79,7 +79,7 @@ The project needs the sign-off command `signoff`, which judges every row of the 
 
 | Command | What it does |
 |---|---|
-| `make` | runs the whole circuit at the typical corner at 600 MHz and prints its HRR, the model's HRR and the phase error, whatever rows are still open |
+| `make` | draws the corrector, runs the whole circuit at the typical corner at 600 MHz and prints its HRR, the model's HRR and the phase error, whatever rows are still open |
 | `make test` | runs the pytest cases of the measurement code and the model, draws the corrector, then `signoff run` on every configuration in signoff/ |
 | `make layout` | draws the corrector into build/layout/corrector.gds (layout/corrector.py, under `klayout -zz -r`) |
 | `make sequencer`, `make flow` | the sequencer's self-checking bench and reset test, and its OpenROAD flow with slack and violations |

@@ -76,4 +76,4 @@ In a trial each pass-gate mux was replaced by a NAND/NOR tree in which lo_k driv
 To save CPU time the lo bench's record was cut from 80 to 72 LO cycles. With the corrector's schematic every point still passed (1.085 degrees and 31 cycles of settling at ss_cold and 470 MHz), but with its extracted netlist the tracking loop rings at ss_cold and 470 MHz until about cycle 48 (lo0 moves 0.28 degree between cycles 40 and 48), and the lock test over the last 32 cycles failed with 0.142 degree of drift (signoff sim scratch runs). Fix: the record is back at 80 cycles. A loop that settles within 40 cycles at every corner, as the plan asks, would allow the cut.
 
 ## Tracking loop slow to recover at ss_cold
-With the corrector's extracted netlist in the track_step deck, the ring at ss_cold and 862 MHz sits inside its trim range (ctrl 0.12 V) instead of at its fast end, and the loop then recovers from the +10% current step in 51 cycles against the 40 of the row (signoff sim run at this commit; tt 21 and ff_hot 22 cycles). With the schematic the trim was pinned at its end there and the step recovered in 35 cycles, which hid the low loop gain of ss_cold. Open: the loop gain that holds over the bands and corners, with the slowest case at most 6 cycles of time constant.
+With the corrector's extracted netlist in the track_step deck, the ring at ss_cold and 862 MHz sits inside its trim range (ctrl 0.12 V) instead of at its fast end, and the loop then recovers from the +10% current step in 51 cycles against the 40 of the row (signoff sim run of track_step, then the clean-clone CI run at fdf894a; tt 21 and ff_hot 22 cycles). With the schematic the trim was pinned at its end there and the step recovered in 35 cycles, which hid the low loop gain of ss_cold. Open: the loop gain that holds over the bands and corners, with the slowest case at most 6 cycles of time constant.
