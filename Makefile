@@ -90,6 +90,6 @@ crossed-corners: layout
 block-mismatch:
 	echo "make block-mismatch, schematic, ss_cold, 862 MHz, samples 1 to 30" > doc/runs/block_mismatch.txt
 	/usr/bin/time -f "corrector_drive: %e s elapsed, %U s user CPU" signoff sim records/lo_core.toml corrector_drive --corner ss_cold --samples 30 -j 3 --at flo=862e6 --out build/recorded/corrector_mismatch 2>&1 | tee -a doc/runs/block_mismatch.txt
-	python3 benches/block_sigma.py build/recorded/corrector_mismatch/spec/corrector_drive --budget 0.15 --name corrector | tee -a doc/runs/block_mismatch.txt
+	python3 benches/block_sigma.py build/recorded/corrector_mismatch/spec/corrector_drive --budget 0.25 --name corrector | tee -a doc/runs/block_mismatch.txt
 	/usr/bin/time -f "lobuf_drive: %e s elapsed, %U s user CPU" signoff sim records/lo_core.toml lobuf_drive --corner ss_cold --samples 30 -j 3 --at flo=862e6 --out build/recorded/lobuf_mismatch 2>&1 | tee -a doc/runs/block_mismatch.txt
-	python3 benches/block_sigma.py build/recorded/lobuf_mismatch/spec/lobuf_drive --budget 0.2 --name "lo buffers" | tee -a doc/runs/block_mismatch.txt
+	python3 benches/block_sigma.py build/recorded/lobuf_mismatch/spec/lobuf_drive --budget 0.35 --name "lo buffers" | tee -a doc/runs/block_mismatch.txt

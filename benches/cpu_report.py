@@ -1,7 +1,8 @@
 """Run time of every bench in a signoff output folder, from the runs' own logs.
 
-Decks log ngspice's transient analysis time (rusage trantime), which is elapsed time
-and so grows with the machine's load. Command benches print their children's CPU
+Decks print their ngspice process's CPU seconds as cpu_s (benches/cpu_seconds.py),
+and older decks only the transient analysis time (rusage trantime), which is elapsed
+time and so grows with the machine's load. Command benches print their children's CPU
 seconds as a figure ending in _cpu_s.
 """
 
@@ -10,13 +11,14 @@ import sys
 from collections import defaultdict
 from pathlib import Path
 
+DECK_CPU = re.compile(r"cpu_s = ([\d.eE+-]+)$", re.M)
 DECK = re.compile(r"^Transient analysis time = ([\d.eE+-]+)", re.M)
 COMMAND = re.compile(r"^\w+_cpu_s = ([\d.eE+-]+)", re.M)
 
 
 def run_seconds(folder):
     """CPU seconds of one run folder, or None where its logs give none."""
-    for name, pattern in (("run.log", DECK), ("command.log", COMMAND)):
+    for name, pattern in (("run.log", DECK_CPU), ("run.log", DECK), ("command.log", COMMAND)):
         log = folder / name
         if log.exists():
             found = pattern.findall(log.read_text(errors="replace"))

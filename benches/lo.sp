@@ -10,7 +10,8 @@ gasket-octet lo bench
 .param tsupply=2n
 .param step=10p
 .param tlo=4n
-.param tstop={tlo + 80/flo}
+.param cycles=80
+.param tstop={tlo + cycles/flo}
 
 * supply through 1 ohm, balanced lo from 25 ohm a leg, rf at rest
 vsup vdd_source 0 pwl(0 0 {tsupply} {vdd})
@@ -76,5 +77,6 @@ let bandnow = v(bandinfo)[0]
 echo "band = $&bandnow"
 echo "ctrl_v = $&ctrl_mean"
 rusage trantime
+shell python3 $ROOT/benches/cpu_seconds.py
 .endc
 .end

@@ -56,5 +56,6 @@ let band_now = band
 echo "band = $&band_now"
 echo "ctrl_v = $&ctrl_mean"
 rusage trantime
+shell python3 $ROOT/benches/cpu_seconds.py
 .endc
 .end

@@ -83,5 +83,6 @@ echo "ctrl_move_mv = $&move_mv"
 echo "overshoot_pct = $&overshoot_pct"
 echo "recovery_cycles = $&recovery_cycles"
 rusage trantime
+shell python3 $ROOT/benches/cpu_seconds.py
 .endc
 .end

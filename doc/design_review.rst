@@ -147,6 +147,78 @@ was reviewed in the same way.
        its 180 CPU-minutes (414.5 by time in the clean-clone run at fdf894a,
        open).
 
+Findings of the LO chain edges review
+-------------------------------------
+
+After the second cut the plan gave the ring tap inverters, asked every stage
+after the ring to treat both edges alike, and revised the mismatch split. That
+change was reviewed in the same way. The circuit built to it regressed met rows
+and is not in the landed netlists yet (Design failures, "LO chain second
+version regressed met rows"), so the status column describes that build.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 10 26 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, status
+   * - F15
+     - A pump output whose drain sits at ctrl while its reference's drain
+       sits at its own gate voltage leaves 2 to 9% of up and down mismatch,
+       and a plain cascode has no common range at 1.08 V.
+     - blocks the loop offset rule and phase_error at ss_cold
+     - Pump outputs at their references' drain voltage, by wide-swing
+       cascodes or a replica whose drain follows ctrl.
+     - Open. Wide-swing cascodes fell into triode between pulses and a
+       replica sink either lagged or sat 58 mV off ctrl (Design failures,
+       the pump notes). The block bench of ringbias alone did not agree with
+       the closed loop and is not kept. ctrl_v is printed by every run.
+   * - F16
+     - An XOR cannot pass every edge linearly, so a slower lo edge is read
+       late.
+     - blocks readout
+     - Each mux path a linear RC slower than the slowest lo edge.
+     - The block deck now skews lo3 by a load and by a source delay. With the
+       RC (not landed) it read 0.87 and 0.17 degree off at tt: a linear RC
+       reads each edge's centroid, which lags the 50% crossing of an
+       exponential edge (Design failures, "Monitor read the loaded phase's
+       edge centroid"). readout stays open.
+   * - F17
+     - With taps on the ring's nodes an .ic on r0..r7 sets no latched state,
+       and taps square up a node that barely swings.
+     - hides a start-up failure
+     - .ic on the ring's internal nodes by hierarchical name, and the swing
+       judged on internal nodes, taps and corrector outputs.
+     - Built with the taps and not landed: the start-up deck sets xring.n0
+       to xring.n7 and saves them, and the start-up measurement fails a
+       start 1 run whose first sample is not in the latched state (pytest
+       cases for both). A run at ss_cold, band 3, start 1 gave 29.7 ns. The
+       landed ring has no taps, so its .ic on r0..r7 still sets its nodes.
+   * - F18
+     - C_s steps 1.64 times over the bands, so the loop gain does too, and
+       the slow case drifts through the lock test.
+     - blocks the lock test at the low band
+     - Pump ratio or integrator switched with the band pins, and the slowest
+       case sized to a time constant of at most 6 cycles.
+     - Open. With the taps the loop settles with a time constant of about 8
+       cycles at ss_cold and 862 MHz and rings at ss_cold and 470 MHz, and a
+       stronger pump made tt ring (Design failures, "Loop gain raised by the
+       pump tails").
+   * - F19
+     - The corrector's duty allowance was looser than the duty row, and the
+       buffers no longer restore duty.
+     - blocks duty_cycle
+     - Corrector duty within 50 +/- 1.0 points at every corner and at 470
+       and 862 MHz.
+     - Built and not landed: balanced sets in the corrector (drive bench:
+       48.89 to 50.58% schematic, 49.27 to 50.76% extracted, so the schematic
+       misses by 0.11 point at tt and 862 MHz) and LO buffers that follow both
+       edges (49.72 to 49.99% on their drive bench). On the lo bench the chain
+       gave 51.53% at ff_hot and 470 MHz, over the duty row.
+
 Band coverage
 -------------
 

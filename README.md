@@ -49,13 +49,14 @@ Each row that misses is listed in signoff/pending with its reason, and doc/failu
 
 - At ss_cold and 862 MHz the tracking loop's trim runs out at its fast end, because the ring's fully-on stage is too slow there, so the ring keeps a large phase pattern: 10.75 degrees of phase error, and mismatch samples of 8.9 to 14.3 degrees, six of which do not pass the lock test. The same shortfall stops the ring from locking at 862 MHz at two crossed corners (ss at 1.08 V and 85 C, and ss_cold with bcs passives).
 - At ss_cold and 600 MHz the loop settles too slowly for the hrr tone runs' lock test, so HRR3, HRR5 and the model's agreement have no figure at ss_cold. The same slow loop recovers from the track_step current step in 51 cycles at ss_cold against 40.
-- The readout misses at every corner, because the first stage that each lo edge drives in the monitor responds later to the loaded lo3's slower edge.
+- The readout misses at every corner, because the first stage that each lo edge drives in the monitor responds later to the loaded lo3's slower edge. A linear RC in each mux path, the plan's fix, still reads the loaded phase late, because it responds to each edge's centroid (Design failures).
 - The LO buffers switch on the rising edges of the corrector's outputs, so the LO spacings carry the ring's rise and fall imbalance, which neither the corrector nor the loop sees. This adds to the phase error and has no row of its own.
+- A second version of the LO chain was built and simulated: tap inverters on the ring's nodes, which bring the ring into its trim range at ss_cold and 862 MHz, a corrector whose sets pull up as hard as they pull down (drawn, and signed off on its own), and LO buffers that follow both edges. With the present tracking loop it regressed met rows (duty cycle at ff_hot and 470 MHz, and the lock test at ss_cold and at ff_hot and 862 MHz), because the loop is too slow at ss_cold and 862 MHz and rings at ss_cold and 470 MHz, so it is not landed. The loop's offset and gain rules (review F15 and F18) are open with it (doc/failures.md, doc/design_review.rst).
 - The whole signoff run takes more than the 180 CPU-minutes of the budget (below).
 
 ## CPU time
 
-The architecture's budget for the whole signoff run is 180 CPU-minutes. The clean-clone run above took 414.5 CPU-minutes by time (24,769 s user and 102 s system) and 63 minutes of wall time on 8 cores, so the budget is not met, and a 2-core machine would not finish it within CI's 120 minutes. Decks log ngspice's transient analysis time, which is elapsed time and grows with the load (up to 29 processes shared the 8 cores in this run), and command benches print their children's CPU seconds. `python3 benches/cpu_report.py build/signoff/gasket_octet/spec` sums both for each bench.
+The architecture's budget for the whole signoff run is 180 CPU-minutes. The clean-clone run above took 414.5 CPU-minutes by time (24,769 s user and 102 s system) and 63 minutes of wall time on 8 cores, so the budget is not met, and a 2-core machine would not finish it within CI's 120 minutes. In that run the decks logged ngspice's transient analysis time, which is elapsed time and grows with the load (up to 29 processes shared the 8 cores), and command benches printed their children's CPU seconds. The decks now also print their own CPU seconds as cpu_s (benches/cpu_seconds.py). `python3 benches/cpu_report.py build/signoff/gasket_octet/spec` sums them for each bench.
 
 | Bench | Runs | Minutes in that run | Kind of time | Plan, CPU-minutes |
 |---|---|---|---|---|

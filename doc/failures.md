@@ -77,3 +77,30 @@ To save CPU time the lo bench's record was cut from 80 to 72 LO cycles. With the
 
 ## Tracking loop slow to recover at ss_cold
 With the corrector's extracted netlist in the track_step deck, the ring at ss_cold and 862 MHz sits inside its trim range (ctrl 0.12 V) instead of at its fast end, and the loop then recovers from the +10% current step in 51 cycles against the 40 of the row (signoff sim run of track_step, then the clean-clone CI run at fdf894a; tt 21 and ff_hot 22 cycles). With the schematic the trim was pinned at its end there and the step recovered in 35 cycles, which hid the low loop gain of ss_cold. Open: the loop gain that holds over the bands and corners, with the slowest case at most 6 cycles of time constant.
+
+## LO chain second version regressed met rows
+The second version of the LO chain put eight tap inverters on the ring's nodes, a corrector whose sets pull up as hard as they pull down, and LO buffers whose latches follow both edges (the notes below). Together with the second cut's ringbias they gave, in lo runs at the three corners (signoff sim, extracted corrector): 0.71 and 0.27 degree at tt (470 and 862 MHz), 1.73 degrees at ff_hot and 470 MHz with a duty cycle of 51.53% against 51.5, and no figure at ss_cold at 470 and 862 MHz or at ff_hot and 862 MHz, where the lock test failed (0.327 degree of drift, 255 ppm, 0.110 degree). duty_cycle and settling are met rows on the present chain, so the second version was not landed. It is kept apart from the main line until the tracking loop holds at every corner.
+
+## Taps brought the ring into range, and the loop is too slow there
+Eight tap inverters (3/1.5 um at 0.2 um) now take r0..r7 off the ring's internal nodes, so each node carries only its next stage, its latch and one tap. In lo runs with the second cut's corrector and LO buffers (signoff sim, extracted corrector) the ring came into its trim range at ss_cold and 862 MHz (ctrl 0.37 V, against 0.001 V before), and tt at 862 MHz gave 0.81 degree. At ss_cold the tracking loop then settles with a time constant of about 8 cycles, so the lock test fails at both 470 MHz (0.24 degree of drift) and 862 MHz (lo0's period 246 ppm off over the last 32 cycles). The taps also raised ctrl at tt and ff_hot to 0.44 and 0.47 V, near the slow end of the trim. Open, with the loop notes below.
+
+## Loop gain raised by the pump tails
+With the new corrector and LO buffers and the taps in place, three pump strengths were run at the lo bench's corners (signoff sim, extracted corrector). The second cut's tails (0.5/0.52 um) settle smoothly at ss_cold and 862 MHz with a time constant of about 8 cycles and fail the lock test (255 ppm), ring at ss_cold and 470 MHz with a period of about 25 cycles (0.327 degree of drift), and leave a slow tail at ff_hot and 862 MHz (0.110 degree). Tails of 0.65 um made tt at 862 MHz ring (0.246 degree of drift) and ss_cold worse (0.549 and 0.227 degree). Tails of 0.8 um with the switched capacitors at 0.85 of their area made tt at 862 MHz ring further (0.604 degree) and let the frequency guard fire every 26 cycles at ss_cold and 862 MHz (968 ppm). The loop is thus underdamped at ss_cold and 470 MHz and too slow at ss_cold and 862 MHz, so no pump strength serves both. Not kept. Open: a second pole near the loop's bandwidth, probably the ring's own settling into injection lock, needs a zero in the loop filter or a gain that holds over the bands and corners.
+
+## Wide-swing cascode pump mirrors
+The pump mirrors carry XOR pulses with no current between them, so each time the current stops the wide-swing reference's cascode falls into triode (0.14 V into triode at ff_hot). The net current at e = 0 was -0.43 uA at ss_cold and -0.73 uA at ff_hot on a block bench of ringbias alone. A standing current would need a V_GS at the lowest current of at least 2 V_DSAT + 50 mV + n U_T ln(I_max/I_min), which the nMOS cannot give at ff_hot. Replaced by a replica, below.
+
+## pMOS pump tails dumping to vss
+Each tail's drain had to charge from vss to ctrl at every turn-on, which used most of the 0.27 ns window at 470 MHz, and the replica node charged at only 5 mV/ns. Replaced by the second cut's nMOS tails steered between vdd and pMOS diodes.
+
+## Replica pump sink
+Stage 2's mirror sourced into a node that a pMOS-pair amplifier held at ctrl by setting the gate of a replica sink, with an identical sink taking the same current from ctrl. With a standing current and 150 fF on the replica node, the replica lagged ctrl by 4 to 6 cycles after power-up, and the LO core at ss_cold and 470 MHz swung ctrl between 0.17 and 0.49 V without locking. Without them it locked, but the replica node sat 58 mV below ctrl and ctrl rang for 24 cycles, settling at cycles 64 to 67 (LO core bench, ss_cold, 470 MHz, from each end of ctrl). The block bench of ringbias alone with ideal phase drives did not agree with the closed loop either: on the second cut it gave a null at e = 1.45 to 2.43 degrees where the closed loop leaves 0.03 degree, because the injection phase that the bench assumes sets how the reference's ripple falls on the pump tails. Not kept, and the block bench is not kept. Open.
+
+## Balanced corrector sizing
+With every set pulling up as hard as it pulls down (pMOS 3.5 times the nMOS at 0.26 um, 3.7 at 0.3 um, 4.1 at 0.39 um, from equal rise and fall delays of one inverter at tt), set C at 5/15 um and set A at 0.33 and 0.47 of set C's drive passed 0.70 and 0.62 of the ring's pattern at tt and 862 MHz and took 3.4 and 4.7 mW. Set A at 0.74 and 0.99 of set C's drive with set C at 3/9 um passed 0.33 and 0.14 but took 4.5 and 6.5 mW. Halving every width gave 2.7 mW at a transfer of 0.22. Set A at 0.3 um instead of 0.39 um passed more of the pattern (0.59 against 0.49), because each c_k settles before its neighbours arrive. A weaker set C (1.44 and 1.2 um of nMOS) cut the transfer at 470 MHz to 0.55 and 0.47 but lost the exact drive at ss_cold and 1 GHz. Set C at 1.6/5.9 um followed to 1 GHz on its schematic, but the extracted layout, with 49 fF of wiring on each c_k, lost ss_cold at 862 MHz. The last sizes, set C at 2/7.4 um in four instances and set A at 0.6 of its drive, passed the drawn corrector's own sign-off (zero DRC errors, LVS matched, 0.058 degree at worst on its extracted layout, 2860.5 um2). Open: the transfer of 0.63 to 0.81 at 470 MHz, c_k edges of 270 to 345 ps (10 to 90%) against the 60 ps input-edge rule, 2.88 mW once drawn against 2.5 mW, and the block's mismatch sigma (two samples of an earlier variant gave worst spacing errors of 1.01 and 0.80 degree).
+
+## LO buffer edges and mismatch with both-edge latches
+With latches at 0.14 to 0.29 of the first stage the buffers follow both edges (0.21 degree at most on a drive whose rising edges alternate by 2 degrees), and duty is within 49.72 to 49.99% at every corner on the drive bench. Seven sizings were swept at ss_cold and 862 MHz with the real load. The output edges came out at 45 to 57 ps against 40 ps, because the first stage's own edge (70 to 100 ps) sets them and the first stage is held to 1.5 times the second cut's input load. The spacing sigma over 30 samples is 0.56 degree mean (0.62 worst) at a 1 kOhm drive and 0.75 degree with 80 ps input edges, against 0.35. Runs that perturbed one device group at a time put 67% of the variance in the first-stage nMOS threshold (0.043 degree a millivolt). Moving first-stage area to the nMOS sped the edges to 52 ps but spread the internal node's rise and fall (107 and 81 ps) and moved duty to 52.0% at ss_cold, so it was not kept. The driver's four instances of two fingers were merged into two of four fingers to save simulation time, with the same edges and duty on the drive bench (53.4 and 52.5 ps at ss_cold). Open: a first stage with about ten times its nMOS area or a lighter load.
+
+## Monitor read the loaded phase's edge centroid
+The plan's fix, a linear RC in each mux path (rsil of 6 kOhm into a 5 by 5 um cap_cmim), left the block deck at tt and 862 MHz reading 0.87 degree off with lo3 loaded by the bench's 15 fF, against 0.17 degree with lo3 delayed at its source instead. In hand runs of pair 2 the loaded lo3 moved the pulse-centre delay from lo3 to the sense inverter by 3.2 ps with this RC, by 2.4 ps with the pass gates bypassed, by 4.2 ps with a faster RC (3 kOhm, 4 by 4 um) and by 3.0 ps with a 15 fF cap_cmim across the resistor. A slow linear network responds to each edge's centroid, and the lo edges are close to exponential, whose centroid lags its 50% crossing by about 0.31 of its time constant, so 15 fF more on lo3 still reads about 3 ps late whatever the RC. The RC is also too slow for 862 MHz (its node swings 0.37 to 0.84 V at tt). Open.
