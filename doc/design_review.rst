@@ -181,8 +181,8 @@ version regressed met rows"), so the status column describes that build.
        late.
      - blocks readout
      - Each mux path a linear RC slower than the slowest lo edge.
-     - The block deck now skews lo3 by a load and by a source delay. With the
-       RC (not landed) it read 0.87 and 0.17 degree off at tt: a linear RC
+     - Not landed: a block deck that skews lo3 once by a load and once by a
+       source delay. With the RC it read 0.87 and 0.17 degree off at tt: a linear RC
        reads each edge's centroid, which lags the 50% crossing of an
        exponential edge (Design failures, "Monitor read the loaded phase's
        edge centroid"). readout stays open.
@@ -457,4 +457,6 @@ spacing error over the last CI run's 30 samples). Single-device
 checks place most of the corrector's sigma in set C and most of the buffers'
 in the first-stage nMOS and the second stage. The resizings tried, and why
 none is kept, are in Design failures, section "Corrector and LO buffers over
-their mismatch budgets".
+their mismatch budgets". The revised split gives the corrector 0.25 degree and the buffers
+0.35, which ``make block-mismatch`` now judges against; the record above was
+made with the earlier budgets.

@@ -82,10 +82,10 @@ With the corrector's extracted netlist in the track_step deck, the ring at ss_co
 The second version of the LO chain put eight tap inverters on the ring's nodes, a corrector whose sets pull up as hard as they pull down, and LO buffers whose latches follow both edges (the notes below). Together with the second cut's ringbias they gave, in lo runs at the three corners (signoff sim, extracted corrector): 0.71 and 0.27 degree at tt (470 and 862 MHz), 1.73 degrees at ff_hot and 470 MHz with a duty cycle of 51.53% against 51.5, and no figure at ss_cold at 470 and 862 MHz or at ff_hot and 862 MHz, where the lock test failed (0.327 degree of drift, 255 ppm, 0.110 degree). duty_cycle and settling are met rows on the present chain, so the second version was not landed. It is kept apart from the main line until the tracking loop holds at every corner.
 
 ## Taps brought the ring into range, and the loop is too slow there
-Eight tap inverters (3/1.5 um at 0.2 um) now take r0..r7 off the ring's internal nodes, so each node carries only its next stage, its latch and one tap. In lo runs with the second cut's corrector and LO buffers (signoff sim, extracted corrector) the ring came into its trim range at ss_cold and 862 MHz (ctrl 0.37 V, against 0.001 V before), and tt at 862 MHz gave 0.81 degree. At ss_cold the tracking loop then settles with a time constant of about 8 cycles, so the lock test fails at both 470 MHz (0.24 degree of drift) and 862 MHz (lo0's period 246 ppm off over the last 32 cycles). The taps also raised ctrl at tt and ff_hot to 0.44 and 0.47 V, near the slow end of the trim. Open, with the loop notes below.
+In the second version, eight tap inverters (3/1.5 um at 0.2 um) take r0..r7 off the ring's internal nodes, so each node carries only its next stage, its latch and one tap. In lo runs with the second cut's corrector and LO buffers (signoff sim, extracted corrector) the ring came into its trim range at ss_cold and 862 MHz (ctrl 0.37 V, against 0.001 V before), and tt at 862 MHz gave 0.81 degree. At ss_cold the tracking loop then settles with a time constant of about 8 cycles, so the lock test fails at both 470 MHz (0.24 degree of drift) and 862 MHz (lo0's period 246 ppm off over the last 32 cycles). The taps also raised ctrl at tt and ff_hot to 0.44 and 0.47 V, near the slow end of the trim. Open, with the loop notes below.
 
 ## Loop gain raised by the pump tails
-With the new corrector and LO buffers and the taps in place, three pump strengths were run at the lo bench's corners (signoff sim, extracted corrector). The second cut's tails (0.5/0.52 um) settle smoothly at ss_cold and 862 MHz with a time constant of about 8 cycles and fail the lock test (255 ppm), ring at ss_cold and 470 MHz with a period of about 25 cycles (0.327 degree of drift), and leave a slow tail at ff_hot and 862 MHz (0.110 degree). Tails of 0.65 um made tt at 862 MHz ring (0.246 degree of drift) and ss_cold worse (0.549 and 0.227 degree). Tails of 0.8 um with the switched capacitors at 0.85 of their area made tt at 862 MHz ring further (0.604 degree) and let the frequency guard fire every 26 cycles at ss_cold and 862 MHz (968 ppm). The loop is thus underdamped at ss_cold and 470 MHz and too slow at ss_cold and 862 MHz, so no pump strength serves both. Not kept. Open: a second pole near the loop's bandwidth, probably the ring's own settling into injection lock, needs a zero in the loop filter or a gain that holds over the bands and corners.
+With the new corrector and LO buffers and the taps in place, three pump strengths were run at the lo bench's corners (signoff sim, extracted corrector). The second cut's tails (0.5/0.52 um) settle smoothly at ss_cold and 862 MHz with a time constant of about 8 cycles and fail the lock test (255 ppm), ring at ss_cold and 470 MHz with a period of about 25 cycles (0.327 degree of drift), and leave a slow tail at ff_hot and 862 MHz (0.110 degree). Tails of 0.65 um made tt at 862 MHz ring (0.246 degree of drift) and ss_cold worse (0.549 and 0.227 degree). Tails of 0.8 um with the switched capacitors at 0.85 of their area made tt at 862 MHz ring further (0.604 degree) and at ss_cold and 862 MHz the ring slipped about every 26 cycles (968 ppm). The loop is thus underdamped at ss_cold and 470 MHz and too slow at ss_cold and 862 MHz, so no pump strength serves both. Not kept. Open: a second pole near the loop's bandwidth, probably the ring's own settling into injection lock, needs a zero in the loop filter or a gain that holds over the bands and corners.
 
 ## Wide-swing cascode pump mirrors
 The pump mirrors carry XOR pulses with no current between them, so each time the current stops the wide-swing reference's cascode falls into triode (0.14 V into triode at ff_hot). The net current at e = 0 was -0.43 uA at ss_cold and -0.73 uA at ff_hot on a block bench of ringbias alone. A standing current would need a V_GS at the lowest current of at least 2 V_DSAT + 50 mV + n U_T ln(I_max/I_min), which the nMOS cannot give at ff_hot. Replaced by a replica, below.
