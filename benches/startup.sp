@@ -37,9 +37,14 @@ clo7 lo7 0 30f
 + v(c0)=0 v(c2)=0 v(c4)=0 v(c6)=0
 + v(c1)={start*vdd} v(c3)={start*vdd} v(c5)={start*vdd} v(c7)={start*vdd}
 
-* 20 ps step and maxstep, kept by the halving runs in doc/runs/halving_startup.txt
+* 20 ps step and maxstep, kept by the halving runs in doc/runs/halving_startup.txt.
+* at ss_cold, the slowest corner, the ring swings and the gates are biased by 38 ns
+* after time zero, so the record stops at 60 ns. a start that the record does not
+* hold fails the measurement, because the ring must swing until the record's end
 .param step=20p
-.tran {step} 120n 0 {step}
+.param record=60n
+.csparam record={record}
+.tran {step} {record} 0 {step}
 .save v(xringbias.ctrl) v(r0) v(r1) v(r2) v(r3) v(r4) v(r5) v(r6) v(r7)
 + v(c0) v(c1) v(c2) v(c3) v(c4) v(c5) v(c6) v(c7)
 + v(xinbuf_p.gate) v(xinbuf_n.gate)
@@ -51,7 +56,8 @@ run
 let gate_p = v(xinbuf_p.gate)
 let gate_n = v(xinbuf_n.gate)
 wrdata startup.txt r0 r1 r2 r3 r4 r5 r6 r7 c0 c1 c2 c3 c4 c5 c6 c7 gate_p gate_n
-meas tran ctrl_mean avg v(xringbias.ctrl) from=110n to=120n
+let from = record - 10e-9
+meas tran ctrl_mean avg v(xringbias.ctrl) from=$&from to=$&record
 let band_now = band
 echo "band = $&band_now"
 echo "ctrl_v = $&ctrl_mean"

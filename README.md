@@ -70,7 +70,7 @@ The architecture's budget for the whole signoff run is 180 CPU-minutes. The clea
 | corrector, drawn | DRC, LVS, extraction and 6 drive runs | about 10 (its spec check took 114 s of wall time at -j 6) | elapsed | 3 |
 | faults | input buffer (3 runs), mixer cell weights (3 tone runs at tt), sequencer, corrector layout (LVS) | 670 s of wall time for the first three, most of it the three tone runs | elapsed | 10 |
 
-This session's cuts were option klu in every deck (the same figures as the sparse solver, a few percent faster in scratch runs), and the lo bench's device under test reduced to the LO chain with its real loads: the mixer and the monitor's pair mux, without the idle monitor's XOR and averager (44 MOS fewer, the same figures at tt and 862 MHz). Cutting the lo record from 80 to 72 cycles failed the lock test at ss_cold and 470 MHz once the corrector was extracted, so the record stays at 80 cycles (doc/failures.md). The hrr tone runs keep their 80-cycle lead-in, which the loop's settling needs. The run grew against the last landing (275 CPU-minutes in 37 minutes) by the model's fault (three tone runs), the drawn corrector's configuration and the flow, and by heavier sharing of the cores, under which every run's CPU time grows (an hrr corner took 1751 CPU-seconds here against about 1300 in the crossed-corner record).
+This session's cuts were option klu in every deck (the same figures as the sparse solver, a few percent faster in scratch runs), and the lo bench's device under test reduced to the LO chain with its real loads: the mixer and the monitor's pair mux, without the idle monitor's XOR and averager (44 MOS fewer, the same figures at tt and 862 MHz). Cutting the lo record from 80 to 72 cycles failed the lock test at ss_cold and 470 MHz once the corrector was extracted, so the record stays at 80 cycles (doc/failures.md). The hrr tone runs keep their 80-cycle lead-in, which the loop's settling needs. The start-up record was cut from 120 to 60 ns, which halves that bench's CPU time with the same figures at ss_cold, where the ring starts last (doc/runs/cpu_cuts.txt). The run grew against the last landing (275 CPU-minutes in 37 minutes) by the model's fault (three tone runs), the drawn corrector's configuration and the flow, and by heavier sharing of the cores, under which every run's CPU time grows (an hrr corner took 1751 CPU-seconds here against about 1300 in the crossed-corner record).
 
 ## Tools
 
