@@ -52,56 +52,61 @@ class Waveform:
                 f"{purpose} needs {start * 1e9:.3f} to {stop * 1e9:.3f} ns")
 
 
+PROJECT = Path(__file__).resolve().parents[1]
+
+
 def shown(path):
-    """The path as messages print it, relative to the working folder where it lies below it."""
-    try:
-        return Path(path).resolve().relative_to(Path.cwd().resolve())
-    except ValueError:
-        return Path(path)
+    """The path as messages print it, relative to the project or the working folder where it lies below one."""
+    for base in (PROJECT, Path.cwd().resolve()):
+        try:
+            return Path(path).resolve().relative_to(base)
+        except ValueError:
+            continue
+    return Path(path)
 
 
 def read_waveform(path, names=()):
     """Read ngspice wrdata text (a header of names, then rows of numbers, time first)."""
-    path = shown(path)
+    source = shown(path)
     try:
-        text = path.read_text()
+        text = Path(path).read_text()
     except (OSError, UnicodeDecodeError) as error:
-        raise MeasureError(f"{path}: cannot read ({error})") from None
+        raise MeasureError(f"{source}: cannot read ({error})") from None
 
     header, _, body = text.partition("\n")
     labels = [column_name(label) for label in header.split()]
     if not labels or labels[0] != "time":
-        raise MeasureError(f"{path}: first line must name the columns, starting with time")
+        raise MeasureError(f"{source}: first line must name the columns, starting with time")
     if len(set(labels)) != len(labels):
-        raise MeasureError(f"{path}: repeated column name in the header")
+        raise MeasureError(f"{source}: repeated column name in the header")
 
     try:
         with warnings.catch_warnings():
             warnings.simplefilter("ignore")
             data = np.loadtxt(io.StringIO(body), ndmin=2, comments=None)
     except ValueError as error:
-        raise MeasureError(f"{path}: {str(error).split(';')[0]}") from None
+        raise MeasureError(f"{source}: {str(error).split(';')[0]}") from None
     if data.shape[0] < 2:
-        raise MeasureError(f"{path}: fewer than two rows of data")
+        raise MeasureError(f"{source}: fewer than two rows of data")
     if data.shape[1] != len(labels):
-        raise MeasureError(f"{path}: rows have {data.shape[1]} values for {len(labels)} names")
+        raise MeasureError(f"{source}: rows have {data.shape[1]} values for {len(labels)} names")
 
     bad = np.argwhere(~np.isfinite(data))
     if bad.size:
         row, column = bad[0]
-        raise MeasureError(f"{path}: {labels[column]} is not finite in data row {row + 1}")
+        raise MeasureError(f"{source}: {labels[column]} is not finite in data row {row + 1}")
     steps = np.diff(data[:, 0])
     if np.any(steps < 0):
         row = int(np.argmax(steps < 0)) + 2
-        raise MeasureError(f"{path}: time goes back at data row {row}")
+        raise MeasureError(f"{source}: time goes back at data row {row}")
 
     # ngspice prints time to ten digits, so its shortest steps after a breakpoint
     # can print as a repeated time; the last row of each repeat is kept
     data = data[np.append(steps > 0, True)]
     if data.shape[0] < 2:
-        raise MeasureError(f"{path}: fewer than two distinct times")
+        raise MeasureError(f"{source}: fewer than two distinct times")
 
-    record = Waveform(data[:, 0], dict(zip(labels[1:], data[:, 1:].T)), source=str(path))
+    record = Waveform(data[:, 0], dict(zip(labels[1:], data[:, 1:].T)), source=str(source))
     record.require(names)
     return record
 

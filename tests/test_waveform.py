@@ -1,3 +1,5 @@
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -28,6 +30,14 @@ def test_reads_wrdata_columns(tmp_path):
 def test_missing_file_fails(tmp_path):
     with pytest.raises(MeasureError, match="cannot read"):
         read_waveform(tmp_path / "absent.txt")
+
+
+def test_message_names_a_project_path_relative_to_the_project(tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    absent = Path(__file__).resolve().parents[1] / "build" / "absent" / "lo.txt"
+    with pytest.raises(MeasureError) as error:
+        read_waveform(absent)
+    assert str(error.value).startswith("build/absent/lo.txt: cannot read")
 
 
 def test_missing_vector_fails(tmp_path):
