@@ -40,17 +40,20 @@ Findings of the plan
      - Shared RF node mixes baseband voltage at 2 f_LO back onto the channel.
      - blocks hrr3
      - R_on C_b of at least 2.5 ns on each side.
-     - hrr at tt. The recorded run at C_b/4 (make hrr-quarter-cb, schematic
-       corrector) gives HRR3 48.64 dB against 65.54 dB at the design value,
-       so the mechanism shows, and the model tracks both within 0.37 dB.
+     - hrr at tt. The recorded run at C_b/4 (make hrr-quarter-cb, present
+       LO chain, extracted corrector) gives HRR3 48.42 dB against 55.66 dB at
+       the design value in the clean-clone run at 4055b7b, so the mechanism
+       shows, and the model reads 48.39 dB beside it.
    * - F4
      - Conductance dips at LO edges remix 3 LO and 5 LO through the 50 ohm
        source.
      - blocks hrr3 at ss_cold
      - 50 ohm G_on at most 0.3, gate edges 40 ps or faster at ss_cold.
      - hrr at ss_cold. The recorded run with four times the switch unit
-       (make hrr-wide-switch) gave no figure with the first LO chain, which
-       did not run at ss_cold. It is still to be repeated.
+       (make hrr-wide-switch, present LO chain, extracted corrector) gives no
+       figure: its first tone run fails the lock test (lo1's period 114 ppm
+       off), because the loop settles too slowly at ss_cold and 600 MHz, as
+       in the hrr rows. Open with them.
    * - F5
      - A model summing weighted conductances reads 55.5 dB where the circuit
        reads far less.
@@ -176,6 +179,10 @@ version regressed met rows"), so the status column describes that build.
        replica sink either lagged or sat 58 mV off ctrl (Design failures,
        the pump notes). The block bench of ringbias alone did not agree with
        the closed loop and is not kept. ctrl_v is printed by every run.
+       Always-on sources steered between ctrl and a node that follows it left
+       the up and down currents about a fifth apart (e of -2.5 degrees at tt
+       and ff_hot, Design failures, "Tracking loop gain spread and the ring's
+       own lag").
    * - F16
      - An XOR cannot pass every edge linearly, so a slower lo edge is read
        late.
@@ -206,7 +213,14 @@ version regressed met rows"), so the status column describes that build.
      - Open. With the taps the loop settles with a time constant of about 8
        cycles at ss_cold and 862 MHz and rings at ss_cold and 470 MHz, and a
        stronger pump made tt ring (Design failures, "Loop gain raised by the
-       pump tails").
+       pump tails"). Held-ctrl step runs measured a loop gain per cycle of
+       0.14 at ss_cold and 862 MHz, 0.42 at tt and 862 MHz and 0.66 at
+       ss_cold and 470 MHz, and a lag of 2.5 to 3 cycles in the ring's own
+       settling into lock, so a gain over about 0.19 rings. The spread is over
+       corners as well as bands, so a band switch alone cannot hold it (Design
+       failures, "Tracking loop gain spread and the ring's own lag"). With the
+       taps the frequency guard also fired in lock until it sampled r0
+       instead of r1 (the second version's branch).
    * - F19
      - The corrector's duty allowance was looser than the duty row, and the
        buffers no longer restore duty.

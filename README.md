@@ -18,7 +18,7 @@ Phase k is k·45°. The ring's stages are current-starved from ringbias. Its swi
 
 ## Results
 
-The table is the `signoff run` of a clean-clone run of .ci/run at commit fdf894a, on the 8-core machine of this project, which ended with SIGNOFF PASS for the drawn corrector and SIGNOFF OPEN for the whole circuit, with every miss listed in signoff/pending. Every bench that holds the phase corrector simulated its extracted layout (Magic, capacitance only), and every other block its schematic. The corrector alone is judged in signoff/corrector.toml on its extracted layout.
+The table is the `signoff run` of a clean-clone run of .ci/run at commit 4055b7b, on the 8-core machine of this project (every figure equals that of the clean-clone run at fdf894a, with the same circuits), which ended with SIGNOFF PASS for the drawn corrector and SIGNOFF OPEN for the whole circuit, with every miss listed in signoff/pending. Every bench that holds the phase corrector simulated its extracted layout (Magic, capacitance only), and every other block its schematic. The corrector alone is judged in signoff/corrector.toml on its extracted layout.
 
 | Row and limit | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -51,26 +51,26 @@ Each row that misses is listed in signoff/pending with its reason, and doc/failu
 - At ss_cold and 600 MHz the loop settles too slowly for the hrr tone runs' lock test, so HRR3, HRR5 and the model's agreement have no figure at ss_cold. The same slow loop recovers from the track_step current step in 51 cycles at ss_cold against 40.
 - The readout misses at every corner, because the first stage that each lo edge drives in the monitor responds later to the loaded lo3's slower edge. A linear RC in each mux path, the plan's fix, still reads the loaded phase late, because it responds to each edge's centroid (Design failures).
 - The LO buffers switch on the rising edges of the corrector's outputs, so the LO spacings carry the ring's rise and fall imbalance, which neither the corrector nor the loop sees. This adds to the phase error and has no row of its own.
-- A second version of the LO chain was built and simulated: tap inverters on the ring's nodes, which bring the ring into its trim range at ss_cold and 862 MHz, a corrector whose sets pull up as hard as they pull down (drawn, and signed off on its own), and LO buffers that follow both edges. With the present tracking loop it regressed met rows (duty cycle at ff_hot and 470 MHz, and the lock test at ss_cold and at ff_hot and 862 MHz), because the loop is too slow at ss_cold and 862 MHz and rings at ss_cold and 470 MHz, so it is not landed. The loop's offset and gain rules (review F15 and F18) are open with it (doc/failures.md, doc/design_review.rst).
+- A second version of the LO chain was built and simulated: tap inverters on the ring's nodes, which bring the ring into its trim range at ss_cold and 862 MHz, a corrector whose sets pull up as hard as they pull down (drawn, and signed off on its own), and LO buffers that follow both edges. With the present tracking loop it regressed met rows (duty cycle at ff_hot and 470 MHz, and the lock test at ss_cold and at ff_hot and 862 MHz), because the loop is too slow at ss_cold and 862 MHz and rings at ss_cold and 470 MHz, so it is not landed. The loop's offset and gain rules (review F15 and F18) are open with it. Held-ctrl step runs put the loop gain per cycle at 0.14 to 0.66 over corners and bands, against the lag of 2.5 to 3 cycles with which the ring settles into lock, so no single pump strength is both fast enough at ss_cold and 862 MHz and damped at tt (doc/failures.md, doc/design_review.rst).
 - The whole signoff run takes more than the 180 CPU-minutes of the budget (below).
 
 ## CPU time
 
-The architecture's budget for the whole signoff run is 180 CPU-minutes. The clean-clone run above took 414.5 CPU-minutes by time (24,769 s user and 102 s system) and 63 minutes of wall time on 8 cores, so the budget is not met, and a 2-core machine would not finish it within CI's 120 minutes. In that run the decks logged ngspice's transient analysis time, which is elapsed time and grows with the load (up to 29 processes shared the 8 cores), and command benches printed their children's CPU seconds. The decks now also print their own CPU seconds as cpu_s (benches/cpu_seconds.py). `python3 benches/cpu_report.py build/signoff/gasket_octet/spec` sums them for each bench.
+The architecture's budget for the whole signoff run is 180 CPU-minutes. The clean-clone run above took 416.7 CPU-minutes by time (24,906.6 s user and 92.6 s system) and 63.7 minutes of wall time on 8 cores, so the budget is not met, and a 2-core machine would not finish it within CI's 120 minutes. The decks print their own CPU seconds as cpu_s (benches/cpu_seconds.py), command benches print their children's, and `python3 benches/cpu_report.py build/signoff/gasket_octet/spec` sums them for each bench.
 
-| Bench | Runs | Minutes in that run | Kind of time | Plan, CPU-minutes |
-|---|---|---|---|---|
-| lo | 6, and 30 mismatch samples | 172.0 | elapsed analysis time | 14, and 50 |
-| readout | 24 pair runs of 70 cycles | 84.2 | CPU | 40 |
-| hrr | 9 tone runs and 3 mixer-block runs for the model | 58.5 for tt and ff_hot; ss_cold ran as long but stopped at its lock test before logging | CPU | 35 |
-| startup | 12 | 83.7 | elapsed analysis time | 15 |
-| track_step | 3 | 19.3 | elapsed analysis time | 8, with inbuf_loop |
-| inbuf_loop | 3 | under 0.1 | CPU | |
-| sequencer and flow | 1 each | 0.3 and 2.4 | CPU | 5 |
-| corrector, drawn | DRC, LVS, extraction and 6 drive runs | about 10 (its spec check took 114 s of wall time at -j 6) | elapsed | 3 |
-| faults | input buffer (3 runs), mixer cell weights (3 tone runs at tt), sequencer, corrector layout (LVS) | 670 s of wall time for the first three, most of it the three tone runs | elapsed | 10 |
+| Bench | Runs | CPU-minutes in that run | Plan, CPU-minutes |
+|---|---|---|---|
+| lo | 6, and 30 mismatch samples | 137.5 | 14, and 50 |
+| readout | 24 pair runs of 70 cycles | 89.6 | 40 |
+| hrr | 9 tone runs and 3 mixer-block runs for the model | 55.5 for tt and ff_hot; ss_cold ran its three tone runs and stopped at its lock test before logging | 35 |
+| startup | 12 runs of 120 ns | 45.9 | 15 |
+| track_step | 3 | 17.9 | 8, with inbuf_loop |
+| inbuf_loop | 3 | under 0.1 | |
+| sequencer and flow | 1 each | 0.2 and 2.1 | 5 |
+| corrector, drawn | DRC, LVS, extraction and 6 drive runs | not logged; its spec check took 119 s of wall time | 3 |
+| faults | input buffer (3 runs), mixer cell weights (3 tone runs at tt), sequencer, corrector layout (LVS) | not logged; 569 s of wall time | 10 |
 
-This session's cuts were option klu in every deck (the same figures as the sparse solver, a few percent faster in scratch runs), and the lo bench's device under test reduced to the LO chain with its real loads: the mixer and the monitor's pair mux, without the idle monitor's XOR and averager (44 MOS fewer, the same figures at tt and 862 MHz). Cutting the lo record from 80 to 72 cycles failed the lock test at ss_cold and 470 MHz once the corrector was extracted, so the record stays at 80 cycles (doc/failures.md). The hrr tone runs keep their 80-cycle lead-in, which the loop's settling needs. The start-up record was cut from 120 to 60 ns, which halves that bench's CPU time with the same figures at ss_cold, where the ring starts last (doc/runs/cpu_cuts.txt). The run grew against the last landing (275 CPU-minutes in 37 minutes) by the model's fault (three tone runs), the drawn corrector's configuration and the flow, and by heavier sharing of the cores, under which every run's CPU time grows (an hrr corner took 1751 CPU-seconds here against about 1300 in the crossed-corner record).
+One lo run at tt and 862 MHz (97 ns, 516 MOS, extracted corrector) spends 92% of its CPU time evaluating devices, at 9695 time points that all sit at the 10 ps maxstep, so the solver and the saved vectors make no difference and only the time points, the device count and the record length do (doc/runs/cpu_cuts.txt, scratch runs on a shared machine). A 20 ps maxstep saves about a third but moves the phase error at tt by 0.033 degree, more than a tenth of its margin, and replacing the mixer and the pair mux by their measured gate load took 144 CPU-seconds against 148 to 228 for the unchanged deck but breaks the rule that the lo bench drives its real loads, so neither is taken. The start-up record was cut from 120 to 60 ns after that run, with the same start-up figures at every corner and half the bench's CPU time at ss_cold (537 against 264 CPU-seconds for four runs, doc/runs/cpu_cuts.txt). The lo and readout records stay at 80 and 70 cycles, and the track_step lead-in at 100 cycles, until the tracking loop settles within 40 cycles (doc/failures.md). The plan's rate of 1.2 CPU-seconds a simulated nanosecond is below the 1.5 to 2.35 measured, and the circuit is larger than planned: ringbias has 145 MOS against the 50 of the plan and the corrector 96 against 64.
 
 ## Tools
 

@@ -104,3 +104,23 @@ With latches at 0.14 to 0.29 of the first stage the buffers follow both edges (0
 
 ## Monitor read the loaded phase's edge centroid
 The plan's fix, a linear RC in each mux path (rsil of 6 kOhm into a 5 by 5 um cap_cmim), left the block deck at tt and 862 MHz reading 0.87 degree off with lo3 loaded by the bench's 15 fF, against 0.17 degree with lo3 delayed at its source instead. In hand runs of pair 2 the loaded lo3 moved the pulse-centre delay from lo3 to the sense inverter by 3.2 ps with this RC, by 2.4 ps with the pass gates bypassed, by 4.2 ps with a faster RC (3 kOhm, 4 by 4 um) and by 3.0 ps with a 15 fF cap_cmim across the resistor. A slow linear network responds to each edge's centroid, and the lo edges are close to exponential, whose centroid lags its 50% crossing by about 0.31 of its time constant, so 15 fF more on lo3 still reads about 3 ps late whatever the RC. The RC is also too slow for 862 MHz (its node swings 0.37 to 0.84 V at tt). Open.
+
+## Frequency guard fired in lock behind the taps
+The guard samples one detector input at each rising inj_p edge. With the taps, that input (r1) reaches it through a tap and the detector's two input inverters, and on the LO core with the second version's chain at ss_cold and 862 MHz r1 rose 38 degrees before inj_p, so the delayed copy arrived within about 10 degrees of the sampling edge. After the loop had settled (phase error 0.17 degree at cycle 56) the guard fired over two cycles, pulled ctrl down by 50 mV and the phase error rose to 7 degrees. This is the slip of about every 26 cycles noted above. Each detector XOR now takes its inputs in the other order, so the guard samples r0, which in lock is high from 82 degrees before inj_p rises to 84 degrees after. The same run then settled with no misfire, to 0.23 degree of phase error and e = 0.29 degree. The change is on the second version's branch with the taps. On the present chain without taps it moved tt at 862 MHz to 0.38 degree but left lo0 wandering by 0.18 degree over the lock test's window, so it is not on the main line (lo bench, extracted corrector).
+
+## Tracking loop gain spread and the ring's own lag
+Held-ctrl runs of the LO core with the second version's chain and the guard change (schematic, signoff sim, scratch decks) stepped ctrl by 20 mV and read the pattern e and the pump's mean current each cycle. The phase gain D (e per volt of ctrl), the pump gain K (mean current per degree of e) and the loop gain per cycle G = D K T / C_int were:
+
+| Corner, flo | D, deg/V | K, uA/deg | G |
+|---|---|---|---|
+| ss_cold, 862 MHz | 101 | 0.36 | 0.14 |
+| tt, 862 MHz | 132 | 0.82 | 0.42 |
+| ss_cold, 470 MHz | 322 | 0.29 | 0.66 |
+
+With ctrl held, e follows the step with a time constant of 2.5 to 3 LO cycles at all three, which is the ring settling into injection lock. The loop is therefore second order, and G above about 0.19 rings (tt at 862 MHz and ss_cold at 470 MHz ring with periods of 16 to 18 cycles), while G = 0.14 at ss_cold and 862 MHz needs about 55 cycles from the fast end of ctrl. The pump's mirrors add to the lag: with their currents copied into ctrl by ideal controlled sources, the overshoot at ss_cold and 470 MHz fell from 3.8 to 2.6 degrees. Four changes were run at ss_cold and tt at 862 MHz (and ff_hot at 862 MHz for the last two), on the second version's chain except where noted:
+- pump tails at the stage diode's length (0.25/0.26 um): tt settled by cycle 38 without ringing but at e = -0.53 degree, and at ss_cold and 862 MHz e was still -2.1 degrees at cycle 70;
+- ctrl resting mid-range (the integrator split one third to vdd, and the leak to vmid): the supply ramp left ctrl at 0.42 to 0.46 V, at ss_cold and 862 MHz acquisition pulled ctrl down to 0.31 V and the loop settled no sooner, and tt settled by cycle 40;
+- pump tails on nref, 0.55 of it and another 0.5 switched in by band1: tt at 862 MHz rang through the record, ff_hot settled at e = -2.3 degrees, and ss_cold at 862 MHz was slower;
+- always-on sources on nref (1.2 of it in bands 2 and 3), steered between ctrl and a node that a pMOS-input follower holds at ctrl's voltage, so that no mirror carries pulses. With the present corrector and LO buffers and the taps, tt and ff_hot at 862 MHz settled by cycle 30 but at e = -2.54 and -2.63 degrees, so the up and down currents differ by about a fifth, and at ss_cold the pump moved ctrl five times slower per degree than at tt (e still -6.7 degrees at cycle 70), because nref falls further than the stage current there.
+
+None is kept. With the taps the band capacitors no longer centre ctrl either: at 862 MHz ctrl sits 0.045 V above vmid (the trim's middle) at ss_cold and 0.17 and 0.22 V above it at tt and ff_hot, near the slow end. Open: a pump whose up and down paths have the same stages and no pulsed mirrors, a gain that holds over corners as well as bands (G of 0.14 to 0.66 now), and band capacitors that centre ctrl with the taps.
