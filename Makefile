@@ -78,7 +78,8 @@ CROSSED_AT := --corner ss_high_cold,ss_low_hot,ff_low_hot,ff_high_cold,ss_cold_b
 CROSSED_LOG := doc/runs/crossed_corners.txt
 
 crossed-corners: layout
-	$(CROSSED) inbuf_loop $(CROSSED_AT) -j 4 --out build/recorded/crossed_inbuf_loop 2>&1 | tee $(CROSSED_LOG)
+	echo "make crossed-corners, records/crossed.toml, every run printed as it came" > $(CROSSED_LOG)
+	$(CROSSED) inbuf_loop $(CROSSED_AT) -j 4 --out build/recorded/crossed_inbuf_loop 2>&1 | tee -a $(CROSSED_LOG)
 	$(CROSSED) track_step $(CROSSED_AT) -j 4 --out build/recorded/crossed_track_step 2>&1 | tee -a $(CROSSED_LOG)
 	$(CROSSED) startup $(CROSSED_AT) -j 4 --at band=0 --at start=0 --out build/recorded/crossed_startup 2>&1 | tee -a $(CROSSED_LOG)
 	$(CROSSED) readout $(CROSSED_AT) -j 4 --at pair=3 --out build/recorded/crossed_readout 2>&1 | tee -a $(CROSSED_LOG)

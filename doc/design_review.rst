@@ -434,27 +434,30 @@ LO chain is a corrector whose pulses are near 50% (Design failures, section
 Crossed corners
 ---------------
 
-``make crossed-corners`` runs each block's shortest bench once on the
-schematic at six crossed corners, outside CI, and its output is committed in
-doc/runs/crossed_corners.txt. The corners, in records/crossed.toml, cross the
-supply against the temperature at ss and ff with the passives kept at their
-process's extreme (ss at 1.32 V and -40 C, ss at 1.08 V and 85 C, ff at 1.08 V
-and 85 C, ff at 1.32 V and -40 C), and run ss_cold and ff_hot with the
-passives swapped. The benches are inbuf_loop, the start-up at band 0 and start
-0, lo at 470 and 862 MHz, track_step, one hrr tone set and the readout of pair
-3 alone.
+``make crossed-corners`` runs each block's shortest bench once at six crossed
+corners, outside CI, with the drawn corrector extracted and every other block
+on its schematic, and its output is committed in doc/runs/crossed_corners.txt.
+The corners, in records/crossed.toml, cross the supply against the temperature
+at ss and ff with the passives kept at their process's extreme (ss at 1.32 V and
+-40 C, ss at 1.08 V and 85 C, ff at 1.08 V and 85 C, ff at 1.32 V and -40 C),
+and run ss_cold and ff_hot with the passives swapped. The benches are
+inbuf_loop, the start-up at band 0 and start 0, lo at 470 and 862 MHz,
+track_step, one hrr tone set and the readout of pair 3 alone. The record was
+made again on the landed circuits after the measurement messages were made
+relative to the project.
 
 Wherever a figure was given, the input buffer's phase margin (83.97 degrees
-at worst), the start-up time (24.25 ns at worst), HRR3 and HRR5 (43.94 dB at
-worst) and the LO's phase error (1.92 degrees at worst), duty cycle and
-settling meet their rows. The ring does not lock at 862 MHz at ss, 1.08 V and
-85 C, nor at ss_cold with bcs passives, because its trim runs out at the fast
-end (ctrl at 0.009 and 0.085 V), which is the shortfall of ss_cold at 862 MHz
-again. The lo and readout runs give no figure there, and the tracking loop's
-step does not recover within 40 cycles at the first of them. At 600 MHz,
-ss_cold with bcs passives fails the hrr bench's lock test with 0.108 degree of
-drift against 0.1, the slow mode of the loop at ss_cold. These misses are
-listed with the ss_cold misses in the README and stay open with them.
+at worst), the start-up time (27.46 ns at worst), HRR3 and HRR5 (42.93 dB at
+worst, ff_hot with wcs passives) and the duty cycle and settling meet their
+rows, and the LO's phase error does everywhere but one point (1.92 degrees at
+worst). At ss, 1.08 V and 85 C the ring now locks at 862 MHz but with its trim
+at the fast end (ctrl 0.0001 V), which leaves 14.20 degrees of phase error,
+and at ss_cold with bcs passives it does not lock there (lo0's period 27%
+off). Both are the shortfall of ss_cold at 862 MHz again. The tracking loop's
+step recovers in 47 and 43 cycles at these two corners, against 40. At 600 MHz,
+ss_cold with bcs passives fails the hrr bench's lock test with 0.342 degree of
+drift against 0.1, the slow loop at ss_cold. These misses are listed in
+signoff/pending with the ss_cold misses and stay open with them.
 
 Block mismatch
 --------------

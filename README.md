@@ -47,7 +47,7 @@ The ring's bands and the loop's ctrl_v at every corner, the noise estimate, the 
 
 Each row that misses is listed in signoff/pending with its reason, and doc/failures.md holds the attempts. What is open:
 
-- At ss_cold and 862 MHz the tracking loop's trim runs out at its fast end, because the ring's fully-on stage is too slow there, so the ring keeps a large phase pattern: 10.75 degrees of phase error, and mismatch samples of 8.9 to 14.3 degrees, six of which do not pass the lock test. The same shortfall stops the ring from locking at 862 MHz at two crossed corners (ss at 1.08 V and 85 C, and ss_cold with bcs passives).
+- At ss_cold and 862 MHz the tracking loop's trim runs out at its fast end, because the ring's fully-on stage is too slow there, so the ring keeps a large phase pattern: 10.75 degrees of phase error, and mismatch samples of 8.9 to 14.3 degrees, six of which do not pass the lock test. The same shortfall leaves 14.20 degrees at 862 MHz at ss, 1.08 V and 85 C, and stops the ring from locking there at ss_cold with bcs passives (doc/runs/crossed_corners.txt).
 - At ss_cold and 600 MHz the loop settles too slowly for the hrr tone runs' lock test, so HRR3, HRR5 and the model's agreement have no figure at ss_cold. The same slow loop recovers from the track_step current step in 51 cycles at ss_cold against 40.
 - The readout misses at every corner, because the first stage that each lo edge drives in the monitor responds later to the loaded lo3's slower edge. A linear RC in each mux path, the plan's fix, still reads the loaded phase late, because it responds to each edge's centroid (Design failures).
 - The LO buffers switch on the rising edges of the corrector's outputs, so the LO spacings carry the ring's rise and fall imbalance, which neither the corrector nor the loop sees. This adds to the phase error and has no row of its own.

@@ -135,6 +135,8 @@ The monitor's pair mux passes lo_k and lo_(k+1) to an XOR while sel_k is high, a
 
 The readout row requires these spacings within 0.5 degree of the true pulse-centre spacings at 862 MHz at every corner. The present monitor misses it (see Results), because the first stage that each lo edge drives responds later to a slower edge, and the bench's load on lo3 slows that phase's edge.
 
+The monitor's own reading spread was sampled on the second version's monitor (branch monitor-v3, block deck with exact phases, schematic), which has the landed pair mux: nine fixed-seed mismatch samples at ss_cold read the pair spacings with a sigma of 2.0 degrees (1.2 to 2.7 degrees by pair), and three samples with mismatch in the pair mux alone gave the same 2.0 degrees. The landed monitor was not sampled. A tester reading at ss_cold would therefore see about 2 degrees of spread from the monitor itself, and the readout row cannot be met until the pair mux changes (Design failures, "Monitor's own mismatch at ss_cold").
+
 The sequencer is synthesised and routed with the kit's OpenROAD flow (flow/, `make flow`). At a 100 MHz clock with a 5% derate it has 7.02 ns of setup slack at the slow corner and 0.151 ns of hold slack at the fast corner, with no route violation (103 cells, flow bench of the CI run named under Results).
 
 ## Noise

@@ -124,3 +124,22 @@ With ctrl held, e follows the step with a time constant of 2.5 to 3 LO cycles at
 - always-on sources on nref (1.2 of it in bands 2 and 3), steered between ctrl and a node that a pMOS-input follower holds at ctrl's voltage, so that no mirror carries pulses. With the present corrector and LO buffers and the taps, tt and ff_hot at 862 MHz settled by cycle 30 but at e = -2.54 and -2.63 degrees, so the up and down currents differ by about a fifth, and at ss_cold the pump moved ctrl five times slower per degree than at tt (e still -6.7 degrees at cycle 70), because nref falls further than the stage current there.
 
 None is kept. With the taps the band capacitors no longer centre ctrl either: at 862 MHz ctrl sits 0.045 V above vmid (the trim's middle) at ss_cold and 0.17 and 0.22 V above it at tt and ff_hot, near the slow end. Open: a pump whose up and down paths have the same stages and no pulsed mirrors, a gain that holds over corners as well as bands (G of 0.14 to 0.66 now), and band capacitors that centre ctrl with the taps.
+
+## Monitor attempts on the second version's branch
+The three notes below ran on the branch monitor-v3, with the second version's both-edge LO buffers and its RC monitor paths (6 kOhm rsil into a 3 by 3 um cap_cmim, 4/8 um sense inverters). The landed monitor has the same pair mux.
+
+## Path filter changes left the loaded lo3 late
+Four changes behind the muxes were tried on the block deck's quick runs (pairs 2 and 3 alone, pair 2 read against their sum, signoff sim, schematic), with lo3 once loaded by 15 fF and once delayed at its source. The present filter reads 1.36 and 0.47 degree there at ss_cold, 0.30 and -0.19 at tt and 0.00 at ff_hot with the load, so the edge rate alone costs 0.89 degree at ss_cold and 0.49 at tt. With the filter nodes saved, the loaded lo3 reaches the true outputs 2.2 to 2.8 ps late at ss_cold and 1.3 to 2.3 ps late at tt against the source-delayed one.
+
+1. The 6 kOhm rsil as four instances in series, so that the mux node carries 5 fF of the resistor's own capacitance instead of 20 fF: 1.06 degree with the load at ss_cold, but 2.3 and 2.6 ps of lateness at the true outputs as before. The reading moved through the common pulse offset and not through the edge rate.
+2. 16 kOhm of rppd (0.5 by 31 um) into a 2 by 2 um cap_cmim, with 1.5/3 um sense inverters, so that the gates carry less than half the current and the mux node swings fully with 171 ps edges instead of 300 ps: 1.23 and 0.24 degree at ss_cold, and 3.1 and 2.3 ps at the true outputs.
+3. 24 kOhm of rppd into a 1.6 by 1.6 um cap_cmim with 1/2 um sense inverters: the pair means nearly doubled (238 mV against 124 mV) and pair 2 read -1.51 degree, probably because the true and complement stages were balanced for the 4/8 um driver.
+4. A 4 by 4 um cap_cmim on each mux node, so that it stays near its rail while lo moves, and 3 kOhm of rsil into a 2 by 2 um cap_cmim: 2.0 and 1.8 ps at the true outputs.
+
+None was kept. See the next note.
+
+## Pass gates set the monitor's edge-rate error
+With pair 2's transmission gates replaced by linear 2 kOhm resistors in a scratch mux at ss_cold, the loaded lo3's centroid at the mux node moved by -0.1 ps against the source-delayed lo3, and the true outputs by -0.1 and 1.3 ps. Through the gates the same centroid moves by 1.2 to 1.7 ps and the true outputs by 2.2 to 2.8 ps. At 1.08 V and -40 C both devices of a gate are weak while both its terminals sit near mid-supply, so a slower lo edge charges the mux node's gate diffusion (about 16 fF) later, and no linear filter after the gates can take that back. Gates at twice the width left 2.8 and 2.5 ps and slowed the selected lo edges from 68 to 109 ps, because the gate's resistance and the node's diffusion scale together. A linear resistor on each lo_k ahead of the gates would make the charge linear, but its 10 nm width sigma is 2% of the resistance at 0.5 um, about 3 ps through a 250 ps filter on each phase. Open: a mux node charged linearly from lo_k with per-phase parts matched to about 0.1%, or LO buffers whose edges the readout bench's 15 fF slows far less.
+
+## Monitor's own mismatch at ss_cold
+Nine fixed-seed samples of the block deck at ss_cold with exact phases (skew 2, 30 LO cycles a pair, signoff sim with samples) read the pair spacings with a sigma of 2.0 degrees (1.2 to 2.7 degrees by pair) and a worst pair error of 3.6 degrees on average, against the 0.5 degree readout row. Three samples with mismatch left on in monitor_mux alone (mm_ok=0 on every MOS of the monitor, the LO buffers and the mixer) gave the same 2.0 degrees, so the pair muxes carry it. Their pass gates are the only devices on a pair's own path, and at 1.08 V and -40 C they conduct barely above threshold while the mux node crosses mid-supply, so a few millivolts of threshold offset move one pair's mux delay by several picoseconds. The 30 cycles leave every pair's mean short by the same fraction of its settled value, which the normalisation cancels. Open, with the note above.
