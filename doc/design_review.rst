@@ -34,8 +34,8 @@ Findings of the plan
      - breaks sign-off at added corners
      - The band is a function of flo alone (benches/band.inc), printed by every
        bench as the figure band.
-     - Every lo, hrr and readout run prints band. Crossed corners are not run
-       yet.
+     - Every lo, hrr and readout run prints band, and the crossed-corner
+       record runs the table at six crossed corners (Crossed corners, below).
    * - F3
      - Shared RF node mixes baseband voltage at 2 f_LO back onto the channel.
      - blocks hrr3
@@ -147,7 +147,7 @@ was reviewed in the same way.
      - Gear at reltol 1e-3 and a 10 ps maxstep, cycle-count records, concurrent
        pair and tone runs.
      - The CPU time of each bench in the README. The whole run is still over
-       its 180 CPU-minutes (414.5 by time in the clean-clone run at fdf894a,
+       its 180 CPU-minutes (357.6 by time in the clean-clone run at 6fc5cc5,
        open).
 
 Findings of the LO chain edges review

@@ -56,21 +56,21 @@ Each row that misses is listed in signoff/pending with its reason, and doc/failu
 
 ## CPU time
 
-The architecture's budget for the whole signoff run is 180 CPU-minutes. The clean-clone run above took 416.7 CPU-minutes by time (24,906.6 s user and 92.6 s system) and 63.7 minutes of wall time on 8 cores, so the budget is not met, and a 2-core machine would not finish it within CI's 120 minutes. The decks print their own CPU seconds as cpu_s (benches/cpu_seconds.py), command benches print their children's, and `python3 benches/cpu_report.py build/signoff/gasket_octet/spec` sums them for each bench.
+The architecture's budget for the whole signoff run is 180 CPU-minutes. The clean-clone run of .ci/run at 6fc5cc5 (the same circuits and figures as the results above, with the start-up record cut to 60 ns) took 357.6 CPU-minutes by time (21,375.0 s user and 80.8 s system) and 54.0 minutes of wall time on 8 cores, so the budget is not met, and a 2-core machine would not finish it within CI's 120 minutes. The decks print their own CPU seconds as cpu_s (benches/cpu_seconds.py), command benches print their children's, and `python3 benches/cpu_report.py build/signoff/gasket_octet/spec` sums them for each bench.
 
 | Bench | Runs | CPU-minutes in that run | Plan, CPU-minutes |
 |---|---|---|---|
-| lo | 6, and 30 mismatch samples | 137.5 | 14, and 50 |
-| readout | 24 pair runs of 70 cycles | 89.6 | 40 |
-| hrr | 9 tone runs and 3 mixer-block runs for the model | 55.5 for tt and ff_hot; ss_cold ran its three tone runs and stopped at its lock test before logging | 35 |
-| startup | 12 runs of 120 ns | 45.9 | 15 |
-| track_step | 3 | 17.9 | 8, with inbuf_loop |
+| lo | 6, and 30 mismatch samples | 123.3 | 14, and 50 |
+| readout | 24 pair runs of 70 cycles | 81.6 | 40 |
+| hrr | 9 tone runs and 3 mixer-block runs for the model | 54.2 for tt and ff_hot; ss_cold ran its three tone runs and stopped at its lock test before logging | 35 |
+| startup | 12 runs of 60 ns | 19.9 (45.9 with 120 ns records in the run at 4055b7b) | 15 |
+| track_step | 3 | 13.7 | 8, with inbuf_loop |
 | inbuf_loop | 3 | under 0.1 | |
 | sequencer and flow | 1 each | 0.2 and 2.1 | 5 |
-| corrector, drawn | DRC, LVS, extraction and 6 drive runs | not logged; its spec check took 119 s of wall time | 3 |
-| faults | input buffer (3 runs), mixer cell weights (3 tone runs at tt), sequencer, corrector layout (LVS) | not logged; 569 s of wall time | 10 |
+| corrector, drawn | DRC, LVS, extraction and 6 drive runs | not logged | 3 |
+| faults | input buffer (3 runs), mixer cell weights (3 tone runs at tt), sequencer, corrector layout (LVS) | not logged; 550 s of wall time | 10 |
 
-One lo run at tt and 862 MHz (97 ns, 516 MOS, extracted corrector) spends 92% of its CPU time evaluating devices, at 9695 time points that all sit at the 10 ps maxstep, so the solver and the saved vectors make no difference and only the time points, the device count and the record length do (doc/runs/cpu_cuts.txt, scratch runs on a shared machine). A 20 ps maxstep saves about a third but moves the phase error at tt by 0.033 degree, more than a tenth of its margin, and replacing the mixer and the pair mux by their measured gate load took 144 CPU-seconds against 148 to 228 for the unchanged deck but breaks the rule that the lo bench drives its real loads, so neither is taken. The start-up record was cut from 120 to 60 ns after that run, with the same start-up figures at every corner and half the bench's CPU time at ss_cold (537 against 264 CPU-seconds for four runs, doc/runs/cpu_cuts.txt). The lo and readout records stay at 80 and 70 cycles, and the track_step lead-in at 100 cycles, until the tracking loop settles within 40 cycles (doc/failures.md). The plan's rate of 1.2 CPU-seconds a simulated nanosecond is below the 1.5 to 2.35 measured, and the circuit is larger than planned: ringbias has 145 MOS against the 50 of the plan and the corrector 96 against 64.
+One lo run at tt and 862 MHz (97 ns, 516 MOS, extracted corrector) spends 92% of its CPU time evaluating devices, at 9695 time points that all sit at the 10 ps maxstep, so the solver and the saved vectors make no difference and only the time points, the device count and the record length do (doc/runs/cpu_cuts.txt, scratch runs on a shared machine). A 20 ps maxstep saves about a third but moves the phase error at tt by 0.033 degree, more than a tenth of its margin, and replacing the mixer and the pair mux by their measured gate load took 144 CPU-seconds against 148 to 228 for the unchanged deck but breaks the rule that the lo bench drives its real loads, so neither is taken. The start-up record was cut from 120 to 60 ns with the same start-up figures at every corner and half the bench's CPU time at ss_cold (537 against 264 CPU-seconds for four runs, doc/runs/cpu_cuts.txt). The lo and readout records stay at 80 and 70 cycles, and the track_step lead-in at 100 cycles, until the tracking loop settles within 40 cycles (doc/failures.md). The plan's rate of 1.2 CPU-seconds a simulated nanosecond is below the 1.5 to 2.35 measured, and the circuit is larger than planned: ringbias has 145 MOS against the 50 of the plan and the corrector 96 against 64.
 
 ## Tools
 
