@@ -20,7 +20,7 @@ HARMONICS = (1, 3, 5)
 # the lo starts once the supply ramp is over, and the run leaves 80 lo cycles for lock
 # and the lock test ahead of one baseband period
 T_LO = 4e-9
-T_STOP = T_LO + 80 / FLO + 1 / OFFSET
+LOCK_CYCLES = 80
 FIGURES = ("hrr3_db", "hrr5_db", "hrr_min_db")
 MODEL_FIGURES = ("model_hrr3_db", "model_hrr5_db", "model_a1_mv", "model_a3_mv", "model_a5_mv")
 
@@ -38,6 +38,8 @@ def arguments():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--cb-scale", type=float, default=float(os.environ.get("SIGNOFF_CB_SCALE", 1)),
                         help="baseband capacitor against its design value")
+    parser.add_argument("--flo", type=float, default=float(os.environ.get("SIGNOFF_FLO", FLO)),
+                        help="LO frequency, Hz")
     parser.add_argument("--unit-scale", type=float, default=float(os.environ.get("SIGNOFF_UNIT_SCALE", 1)),
                         help="switch unit width against its design value")
     return parser.parse_args()
@@ -62,10 +64,15 @@ def scaled_netlist(env, cb_scale, unit_scale):
     return str(path)
 
 
-def control_voltage(path):
+def baseband_offset(flo):
+    """The offset nearest OFFSET whose period holds a whole number of LO cycles."""
+    return flo / round(flo / OFFSET)
+
+
+def control_voltage(path, offset):
     """Mean of the tracking loop's integrator over the DFT window of the fundamental run."""
     record = read_waveform(path)
-    return time_mean(record, "ctrl", record.end - 1 / OFFSET, record.end)
+    return time_mean(record, "ctrl", record.end - 1 / offset, record.end)
 
 
 def figures(command, names, what):
@@ -82,7 +89,7 @@ def figures(command, names, what):
     return result.stdout, {name: float(value) for name, value in printed.items()}
 
 
-def model_command(env, files, tone_deck):
+def model_command(env, files, tone_deck, flo, offset):
     """The model on the tone runs' gate waveforms and the block's tables, with the bench's own loads."""
     try:
         loads = mixer_params.bench_loads(tone_deck)
@@ -90,7 +97,7 @@ def model_command(env, files, tone_deck):
         sys.exit(f"model: {error}")
     folder = env["dir"]
     return [sys.executable, "-m", "model", "hrr", *files,
-            "--flo", f"{FLO:g}", "--offset", f"{OFFSET:g}",
+            "--flo", f"{flo:.9g}", "--offset", f"{offset:.9g}",
             "--source-peak", f"{common.RF_PEAK:g}", "--source-r", f"{loads['rrf']:g}",
             "--load-c", f"{loads['cbbp']:g}", f"{loads['cbbn']:g}",
             "--load-r", f"{loads['rbbp']:g}", f"{loads['rbbn']:g}",
@@ -104,20 +111,23 @@ def main():
     options = arguments()
     env = common.corner()
     env["netlist"] = scaled_netlist(env, options.cb_scale, options.unit_scale)
-    band = choose_band(FLO)
+    flo = options.flo
+    offset = baseband_offset(flo)
+    t_stop = T_LO + LOCK_CYCLES / flo + 1 / offset
+    band = choose_band(flo)
     if band not in range(4):
         sys.exit(f"choose_band gave {band!r}, not a band from 0 to 3")
 
     decks = []
     for harmonic in HARMONICS:
-        tone = harmonic * FLO + OFFSET
-        body = common.whole_circuit(FLO, band, env["vdd"], T_LO, rf=(tone, 0.0)) + SAVES
+        tone = harmonic * flo + offset
+        body = common.whole_circuit(flo, band, env["vdd"], T_LO, rf=(tone, 0.0)) + SAVES
         waveform = f"tone{harmonic}.txt"
         decks.append((f"hrr_tone{harmonic}", common.deck(
             f"hrr, tone at {tone / 1e6:g} MHz, band {band}",
-            body, common.transient(T_STOP), VECTORS, waveform, env)))
+            body, common.transient(t_stop), VECTORS, waveform, env)))
     # the model's switch table and passives, from the mixer block on the same netlist
-    decks.append(("mixer_params", mixer_params.deck(env, FLO, OFFSET)))
+    decks.append(("mixer_params", mixer_params.deck(env, flo, offset)))
 
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     common.run_all(decks, env["dir"])
@@ -126,15 +136,15 @@ def main():
 
     files = [str(env["dir"] / f"tone{harmonic}.txt") for harmonic in HARMONICS]
     measured, transistors = figures(
-        [sys.executable, "-m", "measure", "hrr", "--flo", f"{FLO:g}", "--offset", f"{OFFSET:g}", *files],
+        [sys.executable, "-m", "measure", "hrr", "--flo", f"{flo:.9g}", "--offset", f"{offset:.9g}", *files],
         FIGURES, "measure hrr")
-    modelled, model = figures(model_command(env, files, decks[0][1]), MODEL_FIGURES, "model hrr")
+    modelled, model = figures(model_command(env, files, decks[0][1], flo, offset), MODEL_FIGURES, "model hrr")
 
     sys.stdout.write(measured)
     sys.stdout.write(modelled)
     print(f"model_hrr3_error_db = {abs(model['model_hrr3_db'] - transistors['hrr3_db']):.4f}")
     print(f"band = {band}")
-    print(f"ctrl_v = {control_voltage(files[0]):.4f}")
+    print(f"ctrl_v = {control_voltage(files[0], offset):.4f}")
     if options.cb_scale != 1 or options.unit_scale != 1:
         print(f"cb_scale = {options.cb_scale:g}")
         print(f"unit_scale = {options.unit_scale:g}")

@@ -130,8 +130,9 @@ was reviewed in the same way.
        steers up to 1.6 I_ref more into the stage diode, with the guard as
        the frequency detector.
      - ctrl_v printed by every run. It sits near mid-range at tt and ff_hot
-       over the band, but at ss_cold and 862 MHz the trim runs out at its
-       fast end (open, see the failure notes).
+       over the band. The trim runs out at its fast end at ss_cold in band 3
+       below 862 MHz and at 1.08 V and 862 MHz with typical transistors at
+       85 C (phase_error_low_supply, open, see the failure notes).
    * - F13
      - A slow loop drifts through the lock test, and the lo bench never
        started ctrl at an end.
@@ -457,7 +458,11 @@ off). Both are the shortfall of ss_cold at 862 MHz again. The tracking loop's
 step recovers in 47 and 43 cycles at these two corners, against 40. At 600 MHz,
 ss_cold with bcs passives fails the hrr bench's lock test with 0.342 degree of
 drift against 0.1, the slow loop at ss_cold. These misses are listed in
-signoff/pending with the ss_cold misses and stay open with them.
+signoff/pending with the ss_cold misses and stay open with them. The record
+crosses supply and temperature with ss and ff transistors alone, so typical
+transistors at 1.08 V are judged instead by rows of the signoff configuration
+(phase_error_low_supply at 85 and -40 C, and hrr3_low_supply and
+hrr5_low_supply at 862 MHz with ss transistors at 1.08 V and 85 C).
 
 Block mismatch
 --------------

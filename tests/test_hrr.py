@@ -85,3 +85,13 @@ def test_command_prints_rejection(runs):
     assert result.returncode == 0, result.stderr
     names = [line.split(" = ")[0] for line in result.stdout.splitlines()]
     assert names == ["hrr3_db", "hrr5_db", "hrr_min_db", "a1_mv", "a3_mv", "a5_mv"]
+
+
+def test_bench_offset_keeps_whole_lo_cycles():
+    sys.path.insert(0, str(ROOT / "benches"))
+    import hrr as bench
+
+    assert bench.baseband_offset(600e6) == pytest.approx(10e6)
+    offset = bench.baseband_offset(862e6)
+    assert 862e6 / offset == pytest.approx(86)
+    assert offset == pytest.approx(10e6, rel=0.005)

@@ -47,7 +47,7 @@ The ring's bands and the loop's ctrl_v at every corner, the noise estimate, the 
 
 Each row that misses is listed in signoff/pending with its reason, and doc/failures.md holds the attempts. What is open:
 
-- At ss_cold and 862 MHz the tracking loop's trim runs out at its fast end, because the ring's fully-on stage is too slow there, so the ring keeps a large phase pattern: 10.75 degrees of phase error, and mismatch samples of 8.9 to 14.3 degrees, six of which do not pass the lock test. The same shortfall leaves 14.20 degrees at 862 MHz at ss, 1.08 V and 85 C, and stops the ring from locking there at ss_cold with bcs passives (doc/runs/crossed_corners.txt).
+- At 1.08 V the ring's fully-on stage is too slow for the top of band 3, so the tracking loop's trim runs out at its fast end and the ring keeps a large phase pattern. At tt and ff_hot the loop trims what the band leaves across each band. At ss_cold the trim reaches its fast end in band 3 below 862 MHz, and the phase error there is over 2.0 degrees (10.75 degrees at 862 MHz, 3.39 at 780 MHz in a 160-cycle scratch run, and mismatch samples of 8.9 to 14.3 degrees, six of which do not pass the lock test). With typical transistors at 1.08 V and 862 MHz the lo bench's records fail their lock test at 85 and -40 C (4.12 and 2.55 degrees in 120-cycle scratch runs, the second with ctrl in range but the loop's null off), and with ss transistors at 1.08 V and 85 C HRR3 and HRR5 at 862 MHz are 25.22 and 27.03 dB (signoff sim run of the hrr bench). These are the rows phase_error_low_supply, hrr3_low_supply and hrr5_low_supply. The same shortfall leaves 14.20 degrees at 862 MHz at ss, 1.08 V and 85 C, and stops the ring from locking there at ss_cold with bcs passives (doc/runs/crossed_corners.txt). Ten changes to the ring's heads and feet, the trim and the pump each missed these points or cost a met row (doc/failures.md).
 - At ss_cold and 600 MHz the loop settles too slowly for the hrr tone runs' lock test, so HRR3, HRR5 and the model's agreement have no figure at ss_cold. The same slow loop recovers from the track_step current step in 51 cycles at ss_cold against 40.
 - The readout misses at every corner, because the first stage that each lo edge drives in the monitor responds later to the loaded lo3's slower edge. A linear RC in each mux path, the plan's fix, still reads the loaded phase late, because it responds to each edge's centroid (Design failures).
 - The LO buffers switch on the rising edges of the corrector's outputs, so the LO spacings carry the ring's rise and fall imbalance, which neither the corrector nor the loop sees. This adds to the phase error and has no row of its own.

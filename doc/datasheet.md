@@ -60,8 +60,8 @@ The figures come from the clean-clone run of .ci/run at commit fdf894a (the READ
 | HRR5 | LO 600 MHz, tone at 5 LO + 10 MHz | 49.04 dB | no figure (lock test) | 45.01 dB | at least 30 dB |
 | HRR3 (model) | same runs' gate waveforms | 55.58 dB | no figure | 47.49 dB | within 2 dB of the transistors |
 | conversion gain | source EMF to differential baseband, 10 MHz | 0.709 (a1 14.19 mV for 20 mV) | | 0.703 | |
-| worst adjacent-phase error | 470 MHz | 0.34° | 1.11° | 1.46° | 1.0° at tt, 2.0° |
-| worst adjacent-phase error | 862 MHz | 0.75° | 10.75° | 0.47° | 1.0° at tt, 2.0° |
+| worst adjacent-phase error | 470 MHz, pulse-centre spacings (mean of the rising-crossing and falling-crossing spacings) of lo0..lo7 and q0..q7, lo bench | 0.34° | 1.11° | 1.46° | 1.0° at tt, 2.0° |
+| worst adjacent-phase error | 862 MHz, defined as at 470 MHz | 0.75° | 10.75° | 0.47° | 1.0° at tt, 2.0° |
 | duty cycle of lo0..lo7 and q0..q7 | 470 and 862 MHz | 50.23 to 50.75% | 50.16 to 51.15% | 50.08 to 50.41% | 48.5 to 51.5% |
 | settling | 470 and 862 MHz, from injection | 28 and 26 cycles | 30 and 33 cycles | 19 and 27 cycles | at most 60 cycles |
 | start-up | bands 0 and 3, from a supply ramp and from the latched state | 5.74 to 13.47 ns | 27.19 to 27.82 ns | 2.97 to 8.00 ns | at most 100 ns |
@@ -70,6 +70,14 @@ The figures come from the clean-clone run of .ci/run at commit fdf894a (the READ
 | monitor readout error | 862 MHz, 15 fF on lo3 | 2.06° | 4.64° | 0.97° | at most 0.5° |
 | phase error under mismatch | ss_cold, 862 MHz, 30 samples | | 24 samples 8.94 to 14.30° (mean 12.23°, sigma 1.12°), 6 unlocked | | mean + 3 sigma at most 3.0° |
 | corrector alone, extracted | exact drive, 470 and 862 MHz | 0.009° and 0.023° | 0.016° and 0.035° | 0.012° and 0.018° | at most 1.0° |
+
+Two crossings that the three corners leave out have rows of their own in the signoff configuration, because the specification binds the phase error at every corner and the main figure down to 1.08 V. They come from signoff sim runs of the lo and hrr benches on the circuits above (extracted corrector).
+
+| Parameter | Condition | Figure | Limit |
+|---|---|---|---|
+| worst adjacent-phase error | tt transistors, 1.08 V, 85 C, 862 MHz | no figure, the lock test fails (lo0 drifts 0.424°); 4.12° in a 120-cycle scratch run | 2.0° |
+| worst adjacent-phase error | tt transistors, 1.08 V, -40 C, 862 MHz | no figure, the lock test fails (0.186°); 2.55° in a 120-cycle scratch run | 2.0° |
+| HRR3 and HRR5 | ss transistors, wcs passives, 1.08 V, 85 C, LO 862 MHz, tones at 1, 3 and 5 LO plus 10.02 MHz | 25.22 and 27.03 dB | at least 30 dB |
 
 ![phase error against LO frequency](plots/phase_error_vs_flo.png) ![HRR at the corners](plots/hrr_corners.png)
 
@@ -90,7 +98,7 @@ The limit is 10 mW at tt and 862 MHz. The drawn corrector alone draws 2.71 mW th
 
 ## Band pins
 
-The band scales the switched capacitance of the ring's bias by 1.0, 1.21, 1.42 and 1.64 times. The reference current then follows the LO frequency, and the tracking loop trims what the band leaves at each corner, so the band depends on the LO frequency alone and not on corner or temperature.
+The band scales the switched capacitance of the ring's bias by 1.0, 1.21, 1.42 and 1.64 times, so that the reference current follows the LO frequency, and it is chosen from the LO frequency alone. At tt and ff_hot the loop trims what the band leaves across each band. At ss_cold the trim reaches its fast end in band 3 below 862 MHz, and the phase error there is over 2.0 degrees: 3.39 degrees at 780 MHz with ctrl at 0.174 V. At 689 MHz, the top of band 2, ctrl is in range (0.274 V) but the loop's null leaves 2.33 degrees. Both figures come from scratch runs of the lo bench's deck lengthened to 160 LO cycles (extracted corrector), because its 80-cycle records fail their lock test at both points. At 1.08 V and 862 MHz the trim also reaches its fast end with typical transistors at 85 C (Results).
 
 | LO frequency | band1 | band0 | band |
 |---|---|---|---|

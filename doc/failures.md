@@ -143,3 +143,19 @@ With pair 2's transmission gates replaced by linear 2 kOhm resistors in a scratc
 
 ## Monitor's own mismatch at ss_cold
 Nine fixed-seed samples of the block deck at ss_cold with exact phases (skew 2, 30 LO cycles a pair, signoff sim with samples) read the pair spacings with a sigma of 2.0 degrees (1.2 to 2.7 degrees by pair) and a worst pair error of 3.6 degrees on average, against the 0.5 degree readout row. Three samples with mismatch left on in monitor_mux alone (mm_ok=0 on every MOS of the monitor, the LO buffers and the mixer) gave the same 2.0 degrees, so the pair muxes carry it. Their pass gates are the only devices on a pair's own path, and at 1.08 V and -40 C they conduct barely above threshold while the mux node crosses mid-supply, so a few millivolts of threshold offset move one pair's mux delay by several picoseconds. The 30 cycles leave every pair's mean short by the same fraction of its settled value, which the normalisation cancels. Open, with the note above.
+
+## Trim runs out at 1.08 V with typical transistors
+At 1.08 V and 862 MHz the ring's fully-on stage is too slow with typical transistors as well as slow ones. In scratch lo runs of 120 LO cycles (whole circuit, extracted corrector, spacings over the last 16 cycles) tt at 1.08 V and 85 C gave 4.12 degrees with ctrl at 0.124 V, past the fast end of the trim, and the injected stage 39.6 degrees against 46.8 for the free stages. At 1.08 V and -40 C ctrl sat in range (0.234 V), but the loop's null left stage 0 at 43.1 degrees against 45.6 and the phase error at 2.55 degrees, because the pump's up and down currents differ near the fast end (Pump output mirrors set the loop offset, above). With ss transistors and wcs passives at 1.08 V and 85 C the hrr tone runs at 862 MHz gave HRR3 25.22 dB and HRR5 27.03 dB (signoff sim run of the hrr bench). The lo bench's 80-cycle records at both points fail their lock test (lo0 drifts 0.424 and 0.186 degree), so the rows phase_error_low_supply, hrr3_low_supply and hrr5_low_supply were added to the signoff configuration and are pending. Ten changes were run at these points and at the locked corners, each as a scratch lo run:
+
+1. Pump sink (xnd1, xnd2) at 4/0.5 um instead of 2/2 um, so that it stays saturated at low ctrl: 3.77 and 3.39 degrees, with stage 0 moved 1 degree long at tt and 862 MHz.
+2. Heads and feet twice as wide at the same current, bias diodes and pump tails scaled with them: 1.64 and 1.72 degrees, tt 0.44 and 0.23 (862 and 470 MHz), ff_hot 0.91 and 1.60, ss_cold at 470 MHz 1.28. But ss_cold at 862 MHz then sits at the edge of the trim (ctrl 0.18 V), where the loop gain is low, and lo0 drifts 0.81 degree over the lock test of an 80-cycle record (0.12 degree even at 120 cycles), so that corner's met duty and settling rows would lose their figures. ff_hot at 862 MHz failed the same lock test (0.114 degree), because the wider heads and feet load the bias nodes and slow the loop. ss at 1.08 V and 85 C gave 6.03 degrees.
+3. The trim's tail mirror twice as wide: 1.48 degrees at 85 C, still drifting 0.16 degree at 120 cycles, and 1.40 at -40 C.
+4. Changes 2 and 3 together: 1.01 degree at 1.08 V and 85 C, 2.92 at ss, 1.08 V and 85 C, and 2.11 at ss_cold and 862 MHz with ctrl at 0.298 V. ctrl at tt and ff_hot moved to 0.40 to 0.51 V, where the null lengthens stage 0 instead, and tt at 470 MHz gave 1.12 degrees (limit 1.0) and ff_hot at 470 MHz 2.14.
+5. Heads and feet three times as wide: tt at 862 MHz gave 1.91 degrees, because the lo spacings alternate (43.8 to 46.9 degrees) while the ring's stay within 0.3 degree of 45, the rising-edge effect of the LO buffers noted above.
+6. Changes 1 and 2 together, 80-cycle records: 1.06 degrees at tt and 862 MHz, and the lock test failed at ss_cold and 862 MHz (0.18 degree) and at 1.08 V and 85 C (0.11 degree).
+7. Change 4 with the trim pair four times as wide and the pump at half its current, so that the trim steers more sharply at the same loop gain: the loop rang (lo0 drifted 3.9 degrees at ss_cold and 0.30 at tt over the lock test).
+8. Change 2 with the trim's tail at 1.4 times and its base at 0.6 times, and the pump at three quarters of its current, 80-cycle records: 1.20 and 1.32 degrees, but the lock test failed at every point at 862 MHz (0.13 degree at tt and ff_hot, 1.25 at ss_cold).
+9. Change 2 with the trim's tail at 1.6 times and its base at 0.6 times, 80-cycle records: 1.21 degrees at 85 C, but the lock test failed at ss_cold (3.4 degrees of drift), tt (0.36) and 85 C (0.30).
+10. Change 7 with the integrator also doubled, 80-cycle records: the lock test failed at ss_cold (3.4 degrees) and tt (2.8).
+
+None is kept, because each either leaves a row of this change unmet or costs a row that the present circuit meets. They share one limit: a ring that reaches 862 MHz at 1.08 V brings ss_cold into the trim's steep part only where the loop's null and its gain move with ctrl, which is the loop's open item above (Tracking loop gain spread and the ring's own lag). Open.
