@@ -18,7 +18,7 @@ Phase k is k·45°. The ring's stages are current-starved from ringbias. Its swi
 
 ## Results
 
-The table is the `signoff run` of a clean-clone run of .ci/run at commit 4055b7b, on the 8-core machine of this project (every figure equals that of the clean-clone run at fdf894a, with the same circuits), which ended with SIGNOFF PASS for the drawn corrector and SIGNOFF OPEN for the whole circuit, with every miss listed in signoff/pending. Every bench that holds the phase corrector simulated its extracted layout (Magic, capacitance only), and every other block its schematic. The corrector alone is judged in signoff/corrector.toml on its extracted layout.
+The table is the `signoff run` of a clean-clone run of .ci/run at commit 3c739a9, on an 8-core machine of this project (every figure of the locked corners equals that of the clean-clone runs at 4055b7b and fdf894a, with the same circuits), which ended with SIGNOFF PASS for the drawn corrector and SIGNOFF OPEN for the whole circuit, with every miss listed in signoff/pending. Every bench that holds the phase corrector simulated its extracted layout (Magic, capacitance only), and every other block its schematic. The corrector alone is judged in signoff/corrector.toml on its extracted layout.
 
 | Row and limit | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -34,6 +34,8 @@ The table is the `signoff run` of a clean-clone run of .ci/run at commit 4055b7b
 | start-up, bands 0 and 3, starts 0 and 1, at most 100 ns | 5.74 to 13.47 ns | 27.19 to 27.82 ns | 2.97 to 8.00 ns |
 | tracking loop step, overshoot at most 20% and recovery at most 40 cycles | 5.83%, 21 | 1.83%, 51 | 2.66%, 22 |
 | phase error under mismatch, ss_cold and 862 MHz, mean plus 3 sigma at most 3.0 degrees | | no figure: 24 of 30 samples gave 8.94 to 14.30 degrees (mean 12.23, sigma 1.12), and 6 failed the lock test | |
+| phase error at 862 MHz with tt transistors at 1.08 V, 85 and -40 C, at most 2.0 degrees (phase_error_low_supply) | no figure: both lo runs fail their lock test (lo0 drifts 0.424 and 0.186 degree) | | |
+| HRR3 and HRR5 at 862 MHz with ss transistors and wcs passives at 1.08 V and 85 C, at least 30 dB (hrr3_low_supply, hrr5_low_supply) | | 25.22 and 27.03 dB, with the model's HRR3 at 25.24 dB | |
 | corrector alone, extracted, at most 1.0 degree (signoff/corrector.toml) | 0.023 | 0.035 | 0.018 |
 | sequencer bench, reset test and flow | 0 failures in 3805 checks, 0 unknown bits after reset, 0 route violations, 7.02 ns setup and 0.151 ns hold slack at 100 MHz with a 5% derate | | |
 
@@ -47,7 +49,7 @@ The ring's bands and the loop's ctrl_v at every corner, the noise estimate, the 
 
 Each row that misses is listed in signoff/pending with its reason, and doc/failures.md holds the attempts. What is open:
 
-- At 1.08 V the ring's fully-on stage is too slow for the top of band 3, so the tracking loop's trim runs out at its fast end and the ring keeps a large phase pattern. At tt and ff_hot the loop trims what the band leaves across each band. At ss_cold the trim reaches its fast end in band 3 below 862 MHz, and the phase error there is over 2.0 degrees (10.75 degrees at 862 MHz, 3.39 at 780 MHz in a 160-cycle scratch run, and mismatch samples of 8.9 to 14.3 degrees, six of which do not pass the lock test). With typical transistors at 1.08 V and 862 MHz the lo bench's records fail their lock test at 85 and -40 C (4.12 and 2.55 degrees in 120-cycle scratch runs, the second with ctrl in range but the loop's null off), and with ss transistors at 1.08 V and 85 C HRR3 and HRR5 at 862 MHz are 25.22 and 27.03 dB (signoff sim run of the hrr bench). These are the rows phase_error_low_supply, hrr3_low_supply and hrr5_low_supply. The same shortfall leaves 14.20 degrees at 862 MHz at ss, 1.08 V and 85 C, and stops the ring from locking there at ss_cold with bcs passives (doc/runs/crossed_corners.txt). Ten changes to the ring's heads and feet, the trim and the pump each missed these points or cost a met row (doc/failures.md).
+- At 1.08 V the ring's fully-on stage is too slow for the top of band 3, so the tracking loop's trim runs out at its fast end and the ring keeps a large phase pattern. At tt and ff_hot the loop trims what the band leaves across each band. At ss_cold the trim reaches its fast end in band 3 below 862 MHz, and the phase error there is over 2.0 degrees (10.75 degrees at 862 MHz, 3.39 at 780 MHz in a 160-cycle scratch run, and mismatch samples of 8.9 to 14.3 degrees, six of which do not pass the lock test). With typical transistors at 1.08 V and 862 MHz the lo bench's records fail their lock test at 85 and -40 C (4.12 and 2.55 degrees in 120-cycle scratch runs, the second with ctrl in range but the loop's null off), and with ss transistors at 1.08 V and 85 C HRR3 and HRR5 at 862 MHz are 25.22 and 27.03 dB (the CI run at 3c739a9). These are the rows phase_error_low_supply, hrr3_low_supply and hrr5_low_supply. The same shortfall leaves 14.20 degrees at 862 MHz at ss, 1.08 V and 85 C, and stops the ring from locking there at ss_cold with bcs passives (doc/runs/crossed_corners.txt). Ten changes to the ring's heads and feet, the trim and the pump each missed these points or cost a met row (doc/failures.md).
 - At ss_cold and 600 MHz the loop settles too slowly for the hrr tone runs' lock test, so HRR3, HRR5 and the model's agreement have no figure at ss_cold. The same slow loop recovers from the track_step current step in 51 cycles at ss_cold against 40.
 - The readout misses at every corner, because the first stage that each lo edge drives in the monitor responds later to the loaded lo3's slower edge. A linear RC in each mux path, the plan's fix, still reads the loaded phase late, because it responds to each edge's centroid (Design failures).
 - The LO buffers switch on the rising edges of the corrector's outputs, so the LO spacings carry the ring's rise and fall imbalance, which neither the corrector nor the loop sees. This adds to the phase error and has no row of its own.
@@ -56,19 +58,19 @@ Each row that misses is listed in signoff/pending with its reason, and doc/failu
 
 ## CPU time
 
-The architecture's budget for the whole signoff run is 180 CPU-minutes. The clean-clone run of .ci/run at 6fc5cc5 (the same circuits and figures as the results above, with the start-up record cut to 60 ns) took 357.6 CPU-minutes by time (21,375.0 s user and 80.8 s system) and 54.0 minutes of wall time on 8 cores, so the budget is not met, and a 2-core machine would not finish it within CI's 120 minutes. The decks print their own CPU seconds as cpu_s (benches/cpu_seconds.py), command benches print their children's, and `python3 benches/cpu_report.py build/signoff/gasket_octet/spec` sums them for each bench.
+The architecture's budget for the whole signoff run is 180 CPU-minutes. The clean-clone run of .ci/run at 3c739a9 (the results above) took 231.6 CPU-minutes by time (13,853.7 s user and 42.3 s system) and 33.7 minutes of wall time on 8 cores, so the budget is not met, and a 2-core machine of the same speed would need about 116 minutes of CI's 120. The same benches, less the three runs of the 1.08 V rows, took 357.6 CPU-minutes in the clean-clone run at 6fc5cc5 on another 8-core machine, so the machine's speed alone moves the total by half. The decks print their own CPU seconds as cpu_s (benches/cpu_seconds.py), command benches print their children's, and `python3 benches/cpu_report.py build/signoff/gasket_octet/spec` sums them for each bench.
 
-| Bench | Runs | CPU-minutes in that run | Plan, CPU-minutes |
-|---|---|---|---|
-| lo | 6, and 30 mismatch samples | 123.3 | 14, and 50 |
-| readout | 24 pair runs of 70 cycles | 81.6 | 40 |
-| hrr | 9 tone runs and 3 mixer-block runs for the model | 54.2 for tt and ff_hot; ss_cold ran its three tone runs and stopped at its lock test before logging | 35 |
-| startup | 12 runs of 60 ns | 19.9 (45.9 with 120 ns records in the run at 4055b7b) | 15 |
-| track_step | 3 | 13.7 | 8, with inbuf_loop |
-| inbuf_loop | 3 | under 0.1 | |
-| sequencer and flow | 1 each | 0.2 and 2.1 | 5 |
-| corrector, drawn | DRC, LVS, extraction and 6 drive runs | not logged | 3 |
-| faults | input buffer (3 runs), mixer cell weights (3 tone runs at tt), sequencer, corrector layout (LVS) | not logged; 550 s of wall time | 10 |
+| Bench | Runs | CPU-minutes at 3c739a9 | CPU-minutes at 6fc5cc5 | Plan, CPU-minutes |
+|---|---|---|---|---|
+| lo | 8, and 30 mismatch samples | 79.6 | 123.3 (6 runs and the samples) | 14, and 50 |
+| readout | 24 pair runs of 70 cycles | 50.2 | 81.6 | 40 |
+| hrr | 12 tone runs and 4 mixer-block runs for the model | 43.8 for tt, ff_hot and ss at 1.08 V, 85 C and 862 MHz; ss_cold ran its three tone runs and stopped at its lock test before logging | 54.2 for tt and ff_hot | 35 |
+| startup | 12 runs of 60 ns | 12.2 | 19.9 | 15 |
+| track_step | 3 | 9.0 | 13.7 | 8, with inbuf_loop |
+| inbuf_loop | 3 | under 0.1 | under 0.1 | |
+| sequencer and flow | 1 each | 0.1 and 1.2 | 0.2 and 2.1 | 5 |
+| corrector, drawn | DRC, LVS, extraction and 6 drive runs | not logged | not logged | 3 |
+| faults | input buffer (3 runs), mixer cell weights (3 tone runs at tt), sequencer, corrector layout (LVS) | not logged; 267 s of wall time | not logged; 550 s of wall time | 10 |
 
 One lo run at tt and 862 MHz (97 ns, 516 MOS, extracted corrector) spends 92% of its CPU time evaluating devices, at 9695 time points that all sit at the 10 ps maxstep, so the solver and the saved vectors make no difference and only the time points, the device count and the record length do (doc/runs/cpu_cuts.txt, scratch runs on a shared machine). A 20 ps maxstep saves about a third but moves the phase error at tt by 0.033 degree, more than a tenth of its margin, and replacing the mixer and the pair mux by their measured gate load took 144 CPU-seconds against 148 to 228 for the unchanged deck but breaks the rule that the lo bench drives its real loads, so neither is taken. The start-up record was cut from 120 to 60 ns with the same start-up figures at every corner and half the bench's CPU time at ss_cold (537 against 264 CPU-seconds for four runs, doc/runs/cpu_cuts.txt). The lo and readout records stay at 80 and 70 cycles, and the track_step lead-in at 100 cycles, until the tracking loop settles within 40 cycles (doc/failures.md). The plan's rate of 1.2 CPU-seconds a simulated nanosecond is below the 1.5 to 2.35 measured, and the circuit is larger than planned: ringbias has 145 MOS against the 50 of the plan and the corrector 96 against 64.
 

@@ -52,7 +52,7 @@ The corners held by the sign-off are tt (1.2 V, 27 C), ss_cold (slow MOS, 1.08 V
 
 ## Results
 
-The figures come from the clean-clone run of .ci/run at commit fdf894a (the README's results), in which every bench that holds the phase corrector simulated its extracted layout and every other block its schematic. The model's figures are marked (model). Rows that miss are listed in the README with their reasons.
+The figures come from the clean-clone run of .ci/run at commit 3c739a9 (the README's results), whose figures at the three corners equal those of the runs at fdf894a and 4055b7b, in which every bench that holds the phase corrector simulated its extracted layout and every other block its schematic. The model's figures are marked (model). Rows that miss are listed in the README with their reasons.
 
 | Parameter | Condition | tt | ss_cold | ff_hot | Limit |
 |---|---|---|---|---|---|
@@ -71,13 +71,13 @@ The figures come from the clean-clone run of .ci/run at commit fdf894a (the READ
 | phase error under mismatch | ss_cold, 862 MHz, 30 samples | | 24 samples 8.94 to 14.30° (mean 12.23°, sigma 1.12°), 6 unlocked | | mean + 3 sigma at most 3.0° |
 | corrector alone, extracted | exact drive, 470 and 862 MHz | 0.009° and 0.023° | 0.016° and 0.035° | 0.012° and 0.018° | at most 1.0° |
 
-Two crossings that the three corners leave out have rows of their own in the signoff configuration, because the specification binds the phase error at every corner and the main figure down to 1.08 V. They come from signoff sim runs of the lo and hrr benches on the circuits above (extracted corrector).
+Two crossings that the three corners leave out have rows of their own in the signoff configuration, because the specification binds the phase error at every corner and the main figure down to 1.08 V. They come from the clean-clone CI run at 3c739a9, on the same circuits as the table above (extracted corrector).
 
 | Parameter | Condition | Figure | Limit |
 |---|---|---|---|
 | worst adjacent-phase error | tt transistors, 1.08 V, 85 C, 862 MHz | no figure, the lock test fails (lo0 drifts 0.424°); 4.12° in a 120-cycle scratch run | 2.0° |
 | worst adjacent-phase error | tt transistors, 1.08 V, -40 C, 862 MHz | no figure, the lock test fails (0.186°); 2.55° in a 120-cycle scratch run | 2.0° |
-| HRR3 and HRR5 | ss transistors, wcs passives, 1.08 V, 85 C, LO 862 MHz, tones at 1, 3 and 5 LO plus 10.02 MHz | 25.22 and 27.03 dB | at least 30 dB |
+| HRR3 and HRR5 | ss transistors, wcs passives, 1.08 V, 85 C, LO 862 MHz, tones at 1, 3 and 5 LO plus 10.02 MHz | 25.22 and 27.03 dB (model 25.24 dB) | at least 30 dB |
 
 ![phase error against LO frequency](plots/phase_error_vs_flo.png) ![HRR at the corners](plots/hrr_corners.png)
 
