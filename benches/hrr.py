@@ -20,7 +20,7 @@ HARMONICS = (1, 3, 5)
 # the lo starts once the supply ramp is over, and the run leaves 80 lo cycles for lock
 # and the lock test ahead of one baseband period
 T_LO = 4e-9
-LOCK_CYCLES = 80
+LEAD_CYCLES = 80
 FIGURES = ("hrr3_db", "hrr5_db", "hrr_min_db")
 MODEL_FIGURES = ("model_hrr3_db", "model_hrr5_db", "model_a1_mv", "model_a3_mv", "model_a5_mv")
 
@@ -113,7 +113,7 @@ def main():
     env["netlist"] = scaled_netlist(env, options.cb_scale, options.unit_scale)
     flo = options.flo
     offset = baseband_offset(flo)
-    t_stop = T_LO + LOCK_CYCLES / flo + 1 / offset
+    t_stop = T_LO + LEAD_CYCLES / flo + 1 / offset
     band = choose_band(flo)
     if band not in range(4):
         sys.exit(f"choose_band gave {band!r}, not a band from 0 to 3")

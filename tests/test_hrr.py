@@ -87,8 +87,8 @@ def test_command_prints_rejection(runs):
     assert names == ["hrr3_db", "hrr5_db", "hrr_min_db", "a1_mv", "a3_mv", "a5_mv"]
 
 
-def test_bench_offset_keeps_whole_lo_cycles():
-    sys.path.insert(0, str(ROOT / "benches"))
+def test_bench_offset_keeps_whole_lo_cycles(monkeypatch):
+    monkeypatch.syspath_prepend(str(ROOT / "benches"))
     import hrr as bench
 
     assert bench.baseband_offset(600e6) == pytest.approx(10e6)

@@ -58,7 +58,7 @@ Each row that misses is listed in signoff/pending with its reason, and doc/failu
 
 ## CPU time
 
-The architecture's budget for the whole signoff run is 180 CPU-minutes. The clean-clone run of .ci/run at 3c739a9 (the results above) took 231.6 CPU-minutes by time (13,853.7 s user and 42.3 s system) and 33.7 minutes of wall time on 8 cores, so the budget is not met, and a 2-core machine of the same speed would need about 116 minutes of CI's 120. The same benches, less the three runs of the 1.08 V rows, took 357.6 CPU-minutes in the clean-clone run at 6fc5cc5 on another 8-core machine, so the machine's speed alone moves the total by half. The decks print their own CPU seconds as cpu_s (benches/cpu_seconds.py), command benches print their children's, and `python3 benches/cpu_report.py build/signoff/gasket_octet/spec` sums them for each bench.
+The architecture's budget for the whole signoff run is 180 CPU-minutes. The clean-clone run of .ci/run at 3c739a9 (the results above) took 231.6 CPU-minutes by time (13,853.7 s user and 42.3 s system) and 33.7 minutes of wall time on 8 cores, so the budget is not met, and a 2-core machine of the same speed would need about 116 minutes of CI's 120. The same benches, less the three runs of the 1.08 V rows, took 357.6 CPU-minutes in the clean-clone run at 6fc5cc5 on another 8-core machine. One lo run at tt and 862 MHz took 119 CPU-seconds in the run at 3c739a9 against 148 to 228 in the scratch runs of doc/runs/cpu_cuts.txt on the earlier machine, so most of that difference is the machine's speed. The decks print their own CPU seconds as cpu_s (benches/cpu_seconds.py), command benches print their children's, and `python3 benches/cpu_report.py build/signoff/gasket_octet/spec` sums them for each bench.
 
 | Bench | Runs | CPU-minutes at 3c739a9 | CPU-minutes at 6fc5cc5 | Plan, CPU-minutes |
 |---|---|---|---|---|

@@ -145,7 +145,7 @@ With pair 2's transmission gates replaced by linear 2 kOhm resistors in a scratc
 Nine fixed-seed samples of the block deck at ss_cold with exact phases (skew 2, 30 LO cycles a pair, signoff sim with samples) read the pair spacings with a sigma of 2.0 degrees (1.2 to 2.7 degrees by pair) and a worst pair error of 3.6 degrees on average, against the 0.5 degree readout row. Three samples with mismatch left on in monitor_mux alone (mm_ok=0 on every MOS of the monitor, the LO buffers and the mixer) gave the same 2.0 degrees, so the pair muxes carry it. Their pass gates are the only devices on a pair's own path, and at 1.08 V and -40 C they conduct barely above threshold while the mux node crosses mid-supply, so a few millivolts of threshold offset move one pair's mux delay by several picoseconds. The 30 cycles leave every pair's mean short by the same fraction of its settled value, which the normalisation cancels. Open, with the note above.
 
 ## Trim runs out at 1.08 V with typical transistors
-At 1.08 V and 862 MHz the ring's fully-on stage is too slow with typical transistors as well as slow ones. In scratch lo runs of 120 LO cycles (whole circuit, extracted corrector, spacings over the last 16 cycles) tt at 1.08 V and 85 C gave 4.12 degrees with ctrl at 0.124 V, past the fast end of the trim, and the injected stage 39.6 degrees against 46.8 for the free stages. At 1.08 V and -40 C ctrl sat in range (0.234 V), but the loop's null left stage 0 at 43.1 degrees against 45.6 and the phase error at 2.55 degrees, because the pump's up and down currents differ near the fast end (Pump output mirrors set the loop offset, above). With ss transistors and wcs passives at 1.08 V and 85 C the hrr tone runs at 862 MHz gave HRR3 25.22 dB and HRR5 27.03 dB (signoff sim run of the hrr bench). The lo bench's 80-cycle records at both points fail their lock test (lo0 drifts 0.424 and 0.186 degree), so the rows phase_error_low_supply, hrr3_low_supply and hrr5_low_supply were added to the signoff configuration and are pending. Ten changes were run at these points and at the locked corners, each as a scratch lo run:
+At 1.08 V and 862 MHz the ring's fully-on stage is too slow with typical transistors as well as slow ones. In scratch lo runs of 120 LO cycles (whole circuit, extracted corrector and every other block on its schematic, spacings over the last 16 cycles) tt at 1.08 V and 85 C gave 4.12 degrees with ctrl at 0.124 V, past the fast end of the trim, and the injected stage 39.6 degrees against 46.8 for the free stages. At 1.08 V and -40 C ctrl sat in range (0.234 V), but the loop's null left stage 0 at 43.1 degrees against 45.6 and the phase error at 2.55 degrees, because the pump's up and down currents differ near the fast end (Pump output mirrors set the loop offset, above). With ss transistors and wcs passives at 1.08 V and 85 C the hrr tone runs at 862 MHz gave HRR3 25.22 dB and HRR5 27.03 dB (signoff sim run of the hrr bench). The lo bench's 80-cycle records at both points fail their lock test (lo0 drifts 0.424 and 0.186 degree), so the rows phase_error_low_supply, hrr3_low_supply and hrr5_low_supply were added to the signoff configuration and are pending. Ten changes were run at these points and at the locked corners, each as a scratch lo run:
 
 1. Pump sink (xnd1, xnd2) at 4/0.5 um instead of 2/2 um, so that it stays saturated at low ctrl: 3.77 and 3.39 degrees, with stage 0 moved 1 degree long at tt and 862 MHz.
 2. Heads and feet twice as wide at the same current, bias diodes and pump tails scaled with them: 1.64 and 1.72 degrees, tt 0.44 and 0.23 (862 and 470 MHz), ff_hot 0.91 and 1.60, ss_cold at 470 MHz 1.28. But ss_cold at 862 MHz then sits at the edge of the trim (ctrl 0.18 V), where the loop gain is low, and lo0 drifts 0.81 degree over the lock test of an 80-cycle record (0.12 degree even at 120 cycles), so that corner's met duty and settling rows would lose their figures. ff_hot at 862 MHz failed the same lock test (0.114 degree), because the wider heads and feet load the bias nodes and slow the loop. ss at 1.08 V and 85 C gave 6.03 degrees.
