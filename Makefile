@@ -1,6 +1,13 @@
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIM := signoff sim signoff/gasket_octet.toml
 
+# the 1.08 V rows bring their own supply, temperature and lo frequency into every signoff sim
+# of the lo and hrr benches, so the records below pin a corner's own values
+pins = $(shell python3 benches/corner_pins.py $(1) $(2))
+TT := --corner tt $(call pins,signoff/gasket_octet.toml,tt)
+SS_COLD := --corner ss_cold $(call pins,signoff/gasket_octet.toml,ss_cold)
+HRR_FLO := --at flo=600e6
+
 .PHONY: all typical test pytest signoff sequencer flow mixer-noise model-sweep hrr-quarter-cb hrr-wide-switch halving-record halving-startup lo-core-record crossed-corners block-mismatch
 
 all: typical
@@ -9,8 +16,8 @@ all: typical
 # its drawn layout, so this and the records below draw it first. signoff sim exits non-zero
 # while a row of its bench is open, so the hrr line may fail and the lo run must still follow
 typical: layout
-	-$(SIM) hrr --corner tt --samples 0
-	$(SIM) lo --corner tt --samples 0 --at flo=600e6
+	-$(SIM) hrr $(TT) $(HRR_FLO) --samples 0
+	$(SIM) lo $(TT) --samples 0 --at flo=600e6
 
 test: pytest signoff
 
@@ -35,10 +42,10 @@ flow:
 
 # recorded outside ci, results committed whether they pass or fail
 hrr-quarter-cb: layout
-	$(SIM) hrr --corner tt --samples 0 --at cb_scale=0.25 --out build/recorded/quarter_cb | tee doc/runs/hrr_quarter_cb.txt
+	$(SIM) hrr $(TT) $(HRR_FLO) --samples 0 --at cb_scale=0.25 --out build/recorded/quarter_cb | tee doc/runs/hrr_quarter_cb.txt
 
 hrr-wide-switch: layout
-	$(SIM) hrr --corner ss_cold --samples 0 --at unit_scale=4 --out build/recorded/wide_switch | tee doc/runs/hrr_wide_switch.txt
+	$(SIM) hrr $(SS_COLD) $(HRR_FLO) --samples 0 --at unit_scale=4 --out build/recorded/wide_switch | tee doc/runs/hrr_wide_switch.txt
 
 # output noise of the mixer frozen in each lo slot, an estimate because ngspice has no
 # periodic noise analysis
@@ -48,12 +55,12 @@ mixer-noise:
 # the mixer model over band, phase, duty, cell weight, c_b and edge time on idealised gates,
 # with the switch table and passives of an hrr run at tt
 model-sweep: layout
-	$(SIM) hrr --corner tt --samples 0 --out build/recorded/model_sweep
+	$(SIM) hrr $(TT) $(HRR_FLO) --samples 0 --out build/recorded/model_sweep
 	python3 -m model.sweep --block build/recorded/model_sweep/spec/hrr/tt --vdd 1.2 --text doc/runs/model_sweep.txt --plot doc/model_sweep.png
 
 # the halving rule: the lo bench at its own settings and with reltol, step and maxstep halved
 halving-record: layout
-	$(SIM) lo --corner tt --samples 0 --at flo=600e6 --out build/recorded/lo_full_step | tee doc/runs/halving.txt
+	$(SIM) lo $(TT) --samples 0 --at flo=600e6 --out build/recorded/lo_full_step | tee doc/runs/halving.txt
 	signoff sim records/halving.toml lo --corner tt --samples 0 --at flo=600e6 --at step=5e-12 --out build/recorded/lo_half_step | tee -a doc/runs/halving.txt
 
 # the start-up bench at its 20 ps step and maxstep and at 10 ps
@@ -74,7 +81,11 @@ lo-core-record:
 # into tee keeps make going past it. hrr runs one corner at a time because each run starts its
 # three tone decks at once.
 CROSSED := signoff sim records/crossed.toml
-CROSSED_AT := --corner ss_high_cold,ss_low_hot,ff_low_hot,ff_high_cold,ss_cold_bcs,ff_hot_wcs --samples 0
+comma := ,
+empty :=
+space := $(empty) $(empty)
+CROSSED_CORNERS := ss_high_cold ss_low_hot ff_low_hot ff_high_cold ss_cold_bcs ff_hot_wcs
+CROSSED_AT := --corner $(subst $(space),$(comma),$(CROSSED_CORNERS)) --samples 0
 CROSSED_LOG := doc/runs/crossed_corners.txt
 
 crossed-corners: layout
@@ -83,8 +94,14 @@ crossed-corners: layout
 	$(CROSSED) track_step $(CROSSED_AT) -j 4 --out build/recorded/crossed_track_step 2>&1 | tee -a $(CROSSED_LOG)
 	$(CROSSED) startup $(CROSSED_AT) -j 4 --at band=0 --at start=0 --out build/recorded/crossed_startup 2>&1 | tee -a $(CROSSED_LOG)
 	$(CROSSED) readout $(CROSSED_AT) -j 4 --at pair=3 --out build/recorded/crossed_readout 2>&1 | tee -a $(CROSSED_LOG)
-	$(CROSSED) lo $(CROSSED_AT) -j 4 --at flo=470e6,862e6 --out build/recorded/crossed_lo 2>&1 | tee -a $(CROSSED_LOG)
-	$(CROSSED) hrr $(CROSSED_AT) -j 1 --out build/recorded/crossed_hrr 2>&1 | tee -a $(CROSSED_LOG)
+	for corner in $(CROSSED_CORNERS); do \
+		$(CROSSED) lo --corner $$corner $$(python3 benches/corner_pins.py records/crossed.toml $$corner) --samples 0 -j 2 \
+			--at flo=470e6,862e6 --out build/recorded/crossed_lo/$$corner 2>&1 | tee -a $(CROSSED_LOG); \
+	done
+	for corner in $(CROSSED_CORNERS); do \
+		$(CROSSED) hrr --corner $$corner $$(python3 benches/corner_pins.py records/crossed.toml $$corner) $(HRR_FLO) --samples 0 -j 1 \
+			--out build/recorded/crossed_hrr/$$corner 2>&1 | tee -a $(CROSSED_LOG); \
+	done
 
 # each phase's spacing sigma under 30 mismatch samples at ss_cold and 862 mhz, the
 # corrector (read at c0..c7) and the lo buffers each on an exact eight-phase drive
